@@ -1,0 +1,16 @@
+dabra power at 1 uA
+.param iin=1u iref=100n tstep=100n trim=4 ripple=0
+.option method=gear reltol=1e-4
+.include benches/common/supply.spice
+.include benches/common/front.spice
+.save v(spike) i(vsupply)
+
+.control
+tran 1n 22.5u
+* window of 20 us after 2.2 us of settling
+meas tran supply_current avg i(vsupply) from=2.2u to=22.2u
+let analog_uw = abs(supply_current) * {vdd} * 1e6
+print analog_uw
+wrdata spike.txt v(spike)
+.endc
+.end

@@ -1,0 +1,26 @@
+* dabra_core
+.subckt dabra_core pd spike iref trim0 trim1 trim2 vdda vssa
+xbias iref vbn vcn vbp vcp vdda vssa nc_bias
+xconv pd mem vg vbp vcp vdda vssa nc_conveyor
+xmem mem vdda nc_membrane
+xneuron mem rst spike vbn vcn vbp vcp vdda vssa nc_neuron
+xreset mem spike rst vbn vbp vdda vssa nc_reset
+xpump pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa nc_pump
+
+* estimated wire loads
+* membrane plate routing, mostly to vdda and about 8 fF to the substrate
+cwmem mem vdda 7f
+cwmemsub mem vssa 8f
+* gate line across the pump row
+cwvg vg vssa 4f
+* photodiode route from the pad ring
+cwpd pd vssa 20f
+* spike to the counter and reset
+cwspike spike vssa 5f
+cwrst rst vssa 5f
+* bias lines spanning the core
+cwvbn vbn vssa 10f
+cwvcn vcn vssa 10f
+cwvbp vbp vdda 10f
+cwvcp vcp vdda 10f
+.ends
