@@ -1,6 +1,6 @@
 dabra power at 1 uA
 .param iin=1u iref=100n tstep=100n trim=4 ripple=0
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .include benches/common/supply.spice
 .include benches/common/front.spice
 .save v(spike) i(vsupply)

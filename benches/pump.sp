@@ -2,11 +2,12 @@ pump block bench: charge per pump interval on a real membrane ramp
 * bias + conveyor + pump + membrane + photodiode; mem reset by a bench PMOS switch
 * for 3 ns each period (rst drives the pump too); period = 78.4 fC / I.
 * Per code n at 500 nA: charge_fC_coden = extra charge that the pump port takes from mem in
-* one period: its integral minus its off-phase share (pump/(pump+CG), measured late in the
-* period) of the whole membrane charge of that period. The share form is used because the
-* reset kick on vg makes the CG current borrow charge early in the period and repay it late,
-* so an off-phase current level is not the period's mean. tau_ns_coden = charge/((1-s) I),
-* s = (7+n)/64, the time that the model subtracts (ideally s*Tp/(1-s)).
+* one period (the 5th): its integral minus the charge of its unselected copies, which is
+* (7-n)/50 of the common-gate device's charge in the same period (same vg, pd and drain).
+* Whole-period integrals are used because the reset kick on vg makes the currents borrow
+* charge early in the period and repay it late, and the ports' capacitive currents on the
+* membrane ramp bias any window average. tau_ns_coden = charge/((1-s) I), s = (7+n)/64:
+* the time that the period law subtracts (ideally s*Tp/(1-s)).
 .param iin=500n code=4 per={78.4f/iin}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 vdd vdda 0 {vdd}
@@ -33,7 +34,7 @@ vt2 t2s 0 {vdd*b2}
 rt0 t0s trim0 1k
 rt1 t1s trim1 1k
 rt2 t2s trim2 1k
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18
 .control
 save i(vcm) i(vpm) v(xp.p) v(mem) v(pd) v(vg) v(xp.ramp) v(xp.sense) v(xp.dump) i(vdd)
 let vdd = 1.2
@@ -41,7 +42,7 @@ let vdd = 1.2
 define pmeas(a) a
 foreach cur 500e-9 125e-9 875e-9
   if $cur = 500e-9
-    let codes = 4
+    let codes = vector(8)
   else
     let codes = 4
   end
@@ -50,20 +51,15 @@ foreach cur 500e-9 125e-9 875e-9
     alterparam code = $nc
     reset
     let per = 78.4e-15/$cur
-    let tstop = 3e-9 + 5*per
-    tran 0.1n $&tstop
+    let tstop = 3e-9 + 5*per + 5e-9
+    tran 0.1n $&tstop 0 0.25n
     let t1 = 3e-9 + 4*per
     let t2 = t1 + per
     let vh = v(vdda)[0]/2
     meas tran tp trig v(xp.p) val=$&vh rise=5 targ v(xp.p) val=$&vh fall=5
-    let w1 = t1 + 3.2e-9 + tp + 0.2*(per - tp - 3.2e-9)
-    let w2 = t2 - 1e-9
     meas tran qpm integ i(vpm) from=$&t1 to=$&t2
-    meas tran ipoff avg i(vpm) from=$&w1 to=$&w2
-    meas tran icoff avg i(vcm) from=$&w1 to=$&w2
     meas tran qcm integ i(vcm) from=$&t1 to=$&t2
-    let roff = ipoff/(ipoff+icoff)
-    let q = qpm - roff*(qpm+qcm)
+    let q = qpm - (7-$nc)/50*qcm
     let s = (7+$nc)/64
     let tau = q/((1-s)*$cur)
     let qf = q*1e15

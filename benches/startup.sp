@@ -1,6 +1,6 @@
 dabra start-up at 500 nA
 .param iin=500n iref=100n tstep=1n trim=4
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supply ramp from 0 in 10 us
 vsupply vsupply 0 pwl(0 0 10u {vdd})

@@ -12,8 +12,9 @@ xrf iref vbn vssa rppd w=0.5u l=190u
 xcf vbn vssa cap_cmim w=26u l=26u
 
 * pmos gate line
-xmp1 vbpc vbn vssa vssa sg13_lv_nmos w=1u l=2u
-xmp1c vbp vcn vbpc vssa sg13_lv_nmos w=1u l=1u
+* no cascode, so that vcn, which this line feeds, can never hold it off
+* the longer channel takes out most of the drain-voltage error against the reference diode
+xmp1 vbp vbn vssa vssa sg13_lv_nmos w=1u l=4u
 xmp2 vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u
 
 * nmos cascode line, weak diode lifts vcn about 0.15 V over vbn
@@ -21,8 +22,7 @@ xmc1 vcn vbp vdda vdda sg13_lv_pmos w=1u l=2u
 xmc2 vcn vcn vssa vssa sg13_lv_nmos w=0.15u l=10u
 
 * pmos cascode line
-xmq1 vcpc vbn vssa vssa sg13_lv_nmos w=1u l=2u
-xmq1c vcp vcn vcpc vssa sg13_lv_nmos w=1u l=1u
+xmq1 vcp vbn vssa vssa sg13_lv_nmos w=1u l=3u
 xmq2 vcp vcp vdda vdda sg13_lv_pmos w=0.15u l=10u
 
 * line decoupling, small enough to settle in about 1 us

@@ -8,7 +8,11 @@
 * NMOS trips when it carries its starved load (two vbp units in series). The trip pulls
 * the ramp to vdda (regenerative, and the ramp source then carries no current).
 * p = !rst & sense steers the selected copies onto mem for T_p, else onto the dump node
-* (diode-connected PMOS, about vdda - 0.2 V at the copies' current).
+* (vdda). The dump is vdda on purpose: a copy's drain node (about 3 fF) jumps from the dump
+* level to mem when steered and is left at mem's level when released, so a dump below vdda
+* takes a constant charge C*(vdda - Vdump) from mem per pulse, which is a tau_p error that
+* goes as 1/I (0.25 V gave +1.5 fC: tau_p at 125 nA twice that at 875 nA). With the dump at
+* vdda the error is C*(mem drop during T_p), proportional to I: a constant tau_p offset.
 .subckt nc_pump pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa
 
 * ---- copies of the common-gate unit
@@ -19,17 +23,21 @@ xc2 d2 vg pd vssa sg13_lv_nmos w=0.6u l=0.13u ng=4
 
 * ---- steering switches (PMOS, complementary gates)
 xsbm db pb mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xsbd db p dump vdda sg13_lv_pmos w=0.3u l=0.13u
+xsbd db p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xs0m d0 gm0 mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xs0d d0 gd0 dump vdda sg13_lv_pmos w=0.3u l=0.13u
+xs0d d0 gd0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xs1m d1 gm1 mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xs1d d1 gd1 dump vdda sg13_lv_pmos w=0.3u l=0.13u
+xs1d d1 gd1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xs2m d2 gm2 mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xs2d d2 gd2 dump vdda sg13_lv_pmos w=0.3u l=0.13u
+xs2d d2 gd2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- dump node
-xdmp dump dump vdda vdda sg13_lv_pmos w=6u l=0.13u ng=4
-xcdm dump vdda cap_cmim w=4u l=4u
+* half-size dummies on mem, driven by the complementary gate (charge-injection cancel)
+xybm mem p mem vdda sg13_lv_pmos w=0.15u l=0.13u
+xy0m mem gd0 mem vdda sg13_lv_pmos w=0.15u l=0.13u
+xy1m mem gd1 mem vdda sg13_lv_pmos w=0.15u l=0.13u
+xy2m mem gd2 mem vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* ---- dump node: vdda itself (see header)
 
 * ---- one-shot
 * rst inverter
@@ -55,17 +63,19 @@ xnn2 nx sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xip p pb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xin p pb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
-* ---- trim decode, bit k: gm = nor(p, !trim), gd = nand(pb, trim)
+* ---- trim decode, bit k: gm = nor(p, !trim), gd = !gm
+* gd follows gm through one more inverter, so at the pump's start the mem switch closes
+* before the dump switch opens (make before break); a floating copy drain would otherwise
+* be kicked by the dump gate's edge and dump that charge onto mem (the 1-finger bit was
+* lost that way). At the end the mem switch opens first; the drain then goes to vdda.
 xt0p t0b trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xt0n t0b trim0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xm0p1 m0x p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xm0p2 gm0 t0b m0x vdda sg13_lv_pmos w=0.3u l=0.13u
 xm0n1 gm0 p vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xm0n2 gm0 t0b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xd0p1 gd0 pb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xd0p2 gd0 trim0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xd0n1 gd0 pb d0x vssa sg13_lv_nmos w=0.3u l=0.13u
-xd0n2 d0x trim0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xd0p gd0 gm0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xd0n gd0 gm0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 xt1p t1b trim1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xt1n t1b trim1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -73,10 +83,8 @@ xm1p1 m1x p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xm1p2 gm1 t1b m1x vdda sg13_lv_pmos w=0.3u l=0.13u
 xm1n1 gm1 p vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xm1n2 gm1 t1b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xd1p1 gd1 pb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xd1p2 gd1 trim1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xd1n1 gd1 pb d1x vssa sg13_lv_nmos w=0.3u l=0.13u
-xd1n2 d1x trim1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xd1p gd1 gm1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xd1n gd1 gm1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 xt2p t2b trim2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xt2n t2b trim2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -84,8 +92,6 @@ xm2p1 m2x p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xm2p2 gm2 t2b m2x vdda sg13_lv_pmos w=0.3u l=0.13u
 xm2n1 gm2 p vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xm2n2 gm2 t2b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xd2p1 gd2 pb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xd2p2 gd2 trim2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xd2n1 gd2 pb d2x vssa sg13_lv_nmos w=0.3u l=0.13u
-xd2n2 d2x trim2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xd2p gd2 gm2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xd2n gd2 gm2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends

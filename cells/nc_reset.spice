@@ -23,11 +23,11 @@ xspc sense spiken vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * rst = spike or sense
 xnp1 nor1 spike vdda vdda sg13_lv_pmos w=1u l=0.13u
-xnp2 hold sense nor1 vdda sg13_lv_pmos w=1u l=0.13u
-xnn1 hold spike vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xnn2 hold sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xrp rst hold vdda vdda sg13_lv_pmos w=1u l=0.13u
-xrn rst hold vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xnp2 idle sense nor1 vdda sg13_lv_pmos w=1u l=0.13u
+xnn1 idle spike vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnn2 idle sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xrp rst idle vdda vdda sg13_lv_pmos w=1u l=0.13u
+xrn rst idle vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xdp rstd rst vdda vdda sg13_lv_pmos w=2u l=0.13u
 xdn rstd rst vssa vssa sg13_lv_nmos w=1u l=0.13u
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dabra.pulses import code, pulse_times, read_waveform
-from dabra.trimfit import fit_periods
+from dabra.pulses import code, pulse_times, pulses_between, read_waveform
+from dabra.trimfit import fit_trim
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = 20e-6
@@ -69,7 +69,7 @@ class Part:
             f".include {self.netlist}",
             f".param vdd={vdd}",
             f".param iin={currents[0]} iref=100n tstep={STEP_AT} trim={setting.trim} ripple={setting.ripple}",
-            ".option method=gear reltol=1e-4",
+            ".option method=trap reltol=1e-4",
             f".include {ROOT}/benches/common/supply.spice",
             f".include {ROOT}/benches/common/front.spice",
             ".save v(spike)",
@@ -134,7 +134,7 @@ def trim_search(part, currents=(125e-9, 500e-9, 875e-9)):
     ends = {}
     for trim in (0, 7):
         periods = part.periods(Setting(trim=trim), list(currents))
-        ends[trim] = fit_periods(list(currents), periods)
+        ends[trim] = fit_trim(list(currents), periods)
     first, last = ends[0].residual, ends[7].residual
     if first == last:
         raise SimulationError("trim has no effect on the residual")
@@ -144,7 +144,7 @@ def trim_search(part, currents=(125e-9, 500e-9, 875e-9)):
         fit = ends[chosen]
     else:
         periods = part.periods(Setting(trim=chosen), list(currents))
-        fit = fit_periods(list(currents), periods)
+        fit = fit_trim(list(currents), periods)
     return chosen, fit, ends
 
 
@@ -216,16 +216,9 @@ def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
     return max(0.0, settled_at - reached), final
 
 
-def waveform_columns(path):
-    """Time and value pairs from an ngspice wrdata file, one pair per vector."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.size == 0 or data.shape[1] % 2:
-        raise ValueError(f"{path}: not a wrdata table")
-    return [(data[:, k], data[:, k + 1]) for k in range(0, data.shape[1], 2)]
-
-
 def post_startup(folder):
-    (time, spike), (supply_time, supply) = waveform_columns(Path(folder) / "spike.txt")
+    time, spike = read_waveform(Path(folder) / "spike.txt", vector=0)
+    supply_time, supply = read_waveform(Path(folder) / "spike.txt", vector=1)
     times = pulse_times(time, spike, supply[-1] / 2)
     settle, final = settle_time(times, supply_time, supply)
     report("settle_us", settle * 1e6)
@@ -235,13 +228,41 @@ def post_startup(folder):
 def post_power(folder, start=2.2e-6, stop=22.2e-6):
     time, spike = read_waveform(Path(folder) / "spike.txt")
     times = pulse_times(time, spike, float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2)
-    report("pulses", int(np.count_nonzero((times >= start) & (times < stop))))
+    report("pulses", pulses_between(times, start, stop))
     report("code_1u", code(times, start, stop))
+
+
+def post_convert(folder, latency=2, cycles=20):
+    """Latched codes of dabra_ctrl and the pulses on spike in the windows it sampled."""
+    path = Path(folder) / "convert.txt"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    time, spike = read_waveform(path, vector=0)
+    clock_time, clock = read_waveform(path, vector=1)
+    strobe_time, strobe = read_waveform(path, vector=2)
+    bits = [read_waveform(path, vector=3 + k)[1] for k in range(8)]
+    spikes = pulse_times(time, spike, vdd / 2)
+    edges = pulse_times(clock_time, clock, float(np.max(clock)) / 2)
+    strobes = pulse_times(strobe_time, strobe, 0.5)
+    if len(strobes) == 0:
+        raise ValueError("dabra_ctrl never raised valid")
+    for index, moment in enumerate(strobes):
+        sample = np.searchsorted(strobe_time, moment + 0.5e-6)
+        latched = sum(int(bits[k][sample] > 0.5) << k for k in range(8))
+        edge = np.searchsorted(edges, moment) - 1
+        first, last = edge - latency - cycles, edge - latency
+        if first < 0:
+            raise ValueError(f"window {index} starts before the first clock edge")
+        start, stop = edges[first], edges[last]
+        report(f"code_window{index}", latched)
+        report(f"pulses_window{index}", int(np.count_nonzero((spikes > start) & (spikes <= stop))))
+        report(f"code_fraction_window{index}", code(spikes, start, stop))
+    report("code_500n", latched)
+    report("windows", len(strobes))
 
 
 def main(argv=None):
     benches = {"midpoint": midpoint, "supply": supply, "ripple": ripple}
-    posts = {"startup": post_startup, "power": post_power}
+    posts = {"startup": post_startup, "power": post_power, "convert": post_convert}
     parser = argparse.ArgumentParser(prog="python3 -m dabra.converter")
     parser.add_argument("bench", choices=sorted(benches) + sorted(posts))
     arguments = parser.parse_args(argv)

@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// d_cosim binds ports by vector, so the block sees one input and one output bus
+// d_cosim maps each node list onto one vector, first node in the most significant bit
 module dabra_ctrl_cosim (
   input  wire [2:0] inputs,
   output wire [8:0] outputs

@@ -19,3 +19,8 @@ rtrim2 trim2s trim2 1k
 
 .include cells/dabra_core.spice
 xcore pd spike iref trim0 trim1 trim2 vdda vssa dabra_core
+
+* idle state for the operating point
+* the spike and reset loop has an unstable equilibrium that the solver finds first, so the idle
+* levels of its nodes are held while the operating point is solved and released at the start
+.ic v(xcore.mem)={vdd} v(spike)=0 v(xcore.rst)=0

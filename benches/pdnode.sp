@@ -1,0 +1,44 @@
+pd node movement from 10 nA to 1 uA
+* bias + conveyor + pump (trim code 4, rst held low, copies on vg/pd) + photodiode model.
+* The membrane is held near vdda - 0.17 V by a source through 1 kohm (DC load), so the
+* "mean" of V(pd) is taken as its operating point at each current (no ripple in this bench).
+vdd vdda 0 {vdd}
+iref vdda iref 100n
+rref vdda iref 1g
+cref vdda iref 1p
+xb iref vbn vcn vbp vcp vdda 0 nc_bias
+xc pd mem vg vbp vcp vdda 0 nc_conveyor
+xp pd vg mem rst trim0 trim1 trim2 vbn vbp vdda 0 nc_pump
+xm mem vdda nc_membrane
+vms mems 0 {vdd-0.17}
+rms mems mem 1k
+* photodiode: n+/p-sub diode about 73 um square (4.6 pF) with the photocurrent
+xpd 0 pd dantenna w=73u l=73u
+iin pd 0 1u
+vrst rst 0 0
+* trim code 4 through 1 kohm
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 {vdd}
+rt0 t0s trim0 1k
+rt1 t1s trim1 1k
+rt2 t2s trim2 1k
+.control
+alter iin dc=10n
+op
+set p10 = "$&v(pd)"
+set g10 = "$&v(vg)"
+alter iin dc=1u
+op
+let pd_10n_mv = 1000*$p10
+let pd_1u_mv = 1000*v(pd)
+let shift_mv = 1000*abs(v(pd) - $p10)
+let vg_10n_mv = 1000*$g10
+let vg_1u_mv = 1000*v(vg)
+echo "pd_10n_mv = $&pd_10n_mv"
+echo "pd_1u_mv = $&pd_1u_mv"
+echo "shift_mv = $&shift_mv"
+echo "vg_10n_mv = $&vg_10n_mv"
+echo "vg_1u_mv = $&vg_1u_mv"
+.endc
+.end
