@@ -3,13 +3,14 @@ dabra power at 1 uA
 .option method=trap reltol=1e-4
 .include benches/common/supply.spice
 .include benches/common/front.spice
-.save v(spike) i(vsupply)
+.save v(spike) v(vsupply) i(vsupply)
 
 .control
 tran 1n 22.5u
 * window of 20 us after 2.2 us of settling
-meas tran supply_current avg i(vsupply) from=2.2u to=22.2u
-let analog_uw = abs(supply_current) * {vdd} * 1e6
+let supply_power = -v(vsupply) * i(vsupply)
+meas tran power_w avg supply_power from=2.2u to=22.2u
+let analog_uw = abs(power_w) * 1e6
 print analog_uw
 wrdata spike.txt v(spike)
 .endc

@@ -1,9 +1,7 @@
 conveyor loop phase margin at 10 nA, 100 nA and 1 uA
-* bias + conveyor + pump copies (trim code 4, rst low) + photodiode model (4.6 pF).
-* The loop is broken in AC only, by voltage injection through the conveyor's 0 V loop-probe
-* source xc.vbrk in series with the booster gate (pd -> pdg); the DC point is untouched.
-* The booster gate is a few fF against the pd node's 4.6 pF, so T = -v(pd)/v(pdg) is the
-* loop gain (single injection is accurate here). PM = 180 + phase(T) at |T| = 1.
+* the loop is opened in ac only, by a 0 V source that dabra.loop puts in series with the
+* booster gate in its own copy of the netlist. The booster gate is a few fF against 4.6 pF
+* on pd, so a single voltage injection gives the loop gain.
 vdd vdda 0 {vdd}
 iref vdda iref 100n
 rref vdda iref 1g
@@ -35,9 +33,9 @@ foreach tag 10n 100n 1u
     alter iin dc=1u
   end
   op
-  alter @v.xc.vbrk[acmag] = 1
+  alter @v.xc.vloopprobe[acmag] = 1
   ac dec 40 1k 1g
-  let t = -v(pd)/v(xc.pdg)
+  let t = -v(pd)/v(xc.pd_probe)
   let tdb = db(t)
   let ph = 180/pi*cph(t)
   meas ac ugf when tdb=0 fall=1

@@ -1,27 +1,13 @@
 * nc_pump
-* Dead-time compensation pump. NMOS copies of the conveyor's common-gate unit finger
-* (w=0.15u l=0.13u, gate vg, source pd): base copy 7 fingers, always steered; binary
-* copies 1, 2, 4 fingers steered when trim0..trim2 is set, otherwise on mem all the time.
-* With the conveyor's 50 fingers: s(n) = (7 + n)/64.
-* One-shot: rst high holds the ramp at vssa and the sense node at vdda. After rst falls a
-* starved current (two vbp units in series, about 25 nA, 4 um2) charges the ramp; the sense
-* NMOS trips when it carries its starved load (two vbp units in series). The trip pulls
-* the ramp to vdda (regenerative, and the ramp source then carries no current).
-* p = !rst & sense steers the selected copies onto mem for T_p, else onto the dump node
-* (vdda). The dump is vdda on purpose: a copy's drain node (about 3 fF) jumps from the dump
-* level to mem when steered and is left at mem's level when released, so a dump below vdda
-* takes a constant charge C*(vdda - Vdump) from mem per pulse, which is a tau_p error that
-* goes as 1/I (0.25 V gave +1.5 fC: tau_p at 125 nA twice that at 875 nA). With the dump at
-* vdda the error is C*(mem drop during T_p), proportional to I: a constant tau_p offset.
 .subckt nc_pump pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa
 
-* ---- copies of the common-gate unit
+* copies of the common-gate unit
 xcb db vg pd vssa sg13_lv_nmos w=1.05u l=0.13u ng=7
 xc0 d0 vg pd vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc1 d1 vg pd vssa sg13_lv_nmos w=0.3u l=0.13u ng=2
 xc2 d2 vg pd vssa sg13_lv_nmos w=0.6u l=0.13u ng=4
 
-* ---- steering switches (PMOS, complementary gates)
+* steering switches (PMOS, complementary gates)
 xsbm db pb mem vdda sg13_lv_pmos w=0.3u l=0.13u
 xsbd db p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xs0m d0 gm0 mem vdda sg13_lv_pmos w=0.3u l=0.13u
@@ -37,9 +23,10 @@ xy0m mem gd0 mem vdda sg13_lv_pmos w=0.15u l=0.13u
 xy1m mem gd1 mem vdda sg13_lv_pmos w=0.15u l=0.13u
 xy2m mem gd2 mem vdda sg13_lv_pmos w=0.15u l=0.13u
 
-* ---- dump node: vdda itself (see header)
+* dump on vdda
+* a dump below vdda makes the copies' drains carry a fixed charge onto mem at every pulse
 
-* ---- one-shot
+* one-shot
 * rst inverter
 xirp rstb rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xirn rstb rst vssa vssa sg13_lv_nmos w=0.15u l=0.13u
@@ -47,8 +34,6 @@ xirn rstb rst vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xrr ramp rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xrs1 rs vbp vdda vdda sg13_lv_pmos w=1u l=2u
 xrs2 ramp vbp rs vdda sg13_lv_pmos w=1u l=2u
-* regenerative pull-up of the ramp after the trip
-xru ramp sense vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * sensing stage: NMOS on the ramp, starved PMOS load (two vbp units in series)
 xsn sense ramp vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xsl1 sl vbp vdda vdda sg13_lv_pmos w=1u l=2u
@@ -63,7 +48,7 @@ xnn2 nx sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xip p pb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xin p pb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
-* ---- trim decode, bit k: gm = nor(p, !trim), gd = !gm
+* trim decode, bit k: gm = nor(p, !trim), gd = !gm
 * gd follows gm through one more inverter, so at the pump's start the mem switch closes
 * before the dump switch opens (make before break); a floating copy drain would otherwise
 * be kicked by the dump gate's edge and dump that charge onto mem (the 1-finger bit was

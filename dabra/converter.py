@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -14,13 +15,40 @@ ROOT = Path(__file__).resolve().parent.parent
 WINDOW = 20e-6
 STEP_AT = 100e-9
 SETTLE = 1.2e-6
-PERIODS = 12
+PERIODS = 8
 CODES = range(8)
 LSB_CURRENT = 1e-6 / 255
 
 
+# step limits tried in turn when ngspice stops with "timestep too small"
+STEP_LIMITS = (None, 0.25e-9, 0.1e-9)
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def run_ngspice(folder, text, name="deck"):
+    """Run a deck in folder, with a tighter step limit after a timestep failure; returns the output."""
+    for limit in STEP_LIMITS:
+        deck = text if limit is None else TRAN.sub(lambda match: f"{match.group(1)} 0 {limit:.3g}", text)
+        (folder / f"{name}.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(output)
+        if "timestep too small" in output.lower():
+            print(f"{name}: timestep too small with step limit {limit}, retried", file=sys.stderr)
+            continue
+        errors = [line for line in output.splitlines()
+                  if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
+                  or "simulation interrupted" in line.lower()]
+        if result.returncode != 0 or errors:
+            raise SimulationError(f"{folder / name}.sp: ngspice failed: {'; '.join(errors[:3])}")
+        return output
+    raise SimulationError(f"{folder / name}.sp: timestep too small at every step limit")
 
 
 @dataclass
@@ -61,56 +89,48 @@ class Part:
         lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, setting, currents, stop):
+    def deck(self, setting, current, stop):
         vdd = self.vdd if setting.vdd is None else setting.vdd
         lines = [
             f"* dabra conversion at trim {setting.trim}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".param vdd={vdd}",
-            f".param iin={currents[0]} iref=100n tstep={STEP_AT} trim={setting.trim} ripple={setting.ripple}",
+            f".param iin={current} iref=100n tstep={STEP_AT} trim={setting.trim} ripple={setting.ripple}",
             ".option method=trap reltol=1e-4",
             f".include {ROOT}/benches/common/supply.spice",
             f".include {ROOT}/benches/common/front.spice",
             ".save v(spike)",
             ".control",
             "set wr_singlescale",
+            f"tran 1n {stop:.4e}",
+            "wrdata spike.txt v(spike)",
+            ".endc",
+            ".end",
         ]
-        for index, current in enumerate(currents):
-            lines += [f"alterparam iin={current}", "reset",
-                      f"tran 1n {stop:.4e}", f"wrdata spike{index}.txt v(spike)", "destroy all"]
-        lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, setting, currents, stop):
-        """Spike times for each current, from one ngspice run of the core."""
-        self.runs += 1
-        name = f"run{self.runs}"
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
-        (folder / "deck.sp").write_text(self.deck(setting, currents, stop))
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        (folder / "deck.log").write_text(result.stdout + result.stderr)
-        errors = [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
-        if result.returncode != 0 or errors:
-            raise SimulationError(f"{folder / 'deck.sp'}: ngspice failed: {'; '.join(errors[:3])}")
+    def simulate(self, setting, currents, stops):
+        """Spike times for each current, from one ngspice run of the core each."""
         vdd = self.vdd if setting.vdd is None else setting.vdd
         spikes = []
-        for index in range(len(currents)):
-            time, voltage = read_waveform(folder / f"spike{index}.txt")
+        for current, stop in zip(currents, stops):
+            self.runs += 1
+            folder = self.folder / f"run{self.runs}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+            run_ngspice(folder, self.deck(setting, current, stop))
+            time, voltage = read_waveform(folder / "spike.txt")
             spikes.append(pulse_times(time, voltage, vdd / 2))
         return spikes
 
     def periods(self, setting, currents):
         """Mean pulse period over the last PERIODS intervals, after settling."""
-        stops = [SETTLE + (PERIODS + 2) * self.nominal_period(current) for current in currents]
-        spikes = self.simulate(setting, currents, max(stops))
+        stops = [STEP_AT + SETTLE + (PERIODS + 2) * self.nominal_period(current) for current in currents]
+        spikes = self.simulate(setting, currents, stops)
         result = []
         for current, times in zip(currents, spikes):
-            settled = times[times > SETTLE]
+            settled = times[times > STEP_AT + SETTLE]
             if len(settled) < PERIODS + 1:
                 raise SimulationError(f"{len(settled)} pulses after settling at {current:.3g} A")
             result.append(float(np.mean(np.diff(settled[-(PERIODS + 1):]))))
@@ -125,7 +145,8 @@ class Part:
         """Pulses in a 20 us window plus the fraction of the last interval."""
         start = STEP_AT + SETTLE
         stop = start + WINDOW
-        spikes = self.simulate(setting, currents, stop + 2.5 * max(self.nominal_period(c) for c in currents))
+        spikes = self.simulate(setting, currents,
+                               [stop + 2.5 * self.nominal_period(current) for current in currents])
         return [code(times, start, stop) for times in spikes]
 
 
@@ -246,7 +267,7 @@ def post_convert(folder, latency=2, cycles=20):
     if len(strobes) == 0:
         raise ValueError("dabra_ctrl never raised valid")
     for index, moment in enumerate(strobes):
-        sample = np.searchsorted(strobe_time, moment + 0.5e-6)
+        sample = min(np.searchsorted(strobe_time, moment + 0.2e-6), len(strobe_time) - 1)
         latched = sum(int(bits[k][sample] > 0.5) << k for k in range(8))
         edge = np.searchsorted(edges, moment) - 1
         first, last = edge - latency - cycles, edge - latency
@@ -260,18 +281,31 @@ def post_convert(folder, latency=2, cycles=20):
     report("windows", len(strobes))
 
 
+def run_bench_deck(part, name):
+    """One of the project's decks, with signoff's header and cells, then its measurement."""
+    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+    text = f"{title}\n.include {part.header}\n.include {part.netlist}\n{body}".replace("$ROOT", str(ROOT))
+    output = run_ngspice(part.folder, text, name)
+    for line in output.splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+    POSTS[name](part.folder)
+
+
+POSTS = {"startup": post_startup, "power": post_power, "convert": post_convert}
+
+
 def main(argv=None):
     benches = {"midpoint": midpoint, "supply": supply, "ripple": ripple}
-    posts = {"startup": post_startup, "power": post_power, "convert": post_convert}
     parser = argparse.ArgumentParser(prog="python3 -m dabra.converter")
-    parser.add_argument("bench", choices=sorted(benches) + sorted(posts))
+    parser.add_argument("bench", choices=sorted(benches) + ["deck"])
+    parser.add_argument("deck", nargs="?", choices=sorted(POSTS))
     arguments = parser.parse_args(argv)
     try:
-        if arguments.bench in posts:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise SimulationError("SIGNOFF_DIR unset")
-            posts[arguments.bench](folder)
+        if arguments.bench == "deck":
+            if not arguments.deck:
+                raise SimulationError("deck needs a bench name")
+            run_bench_deck(Part.from_environment(), arguments.deck)
         else:
             benches[arguments.bench](Part.from_environment())
     except (SimulationError, ValueError, OSError) as failure:

@@ -1,0 +1,67 @@
+# DABRA
+
+DABRA is an 8-bit current-input converter for the photodiode channels of a wearable near-infrared spectroscopy chip, on IHP SG13G2. It converts 0 to 1 uA at 50 kS/s from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). It is an integrate-and-fire converter: the photocurrent discharges a membrane capacitor from vdda, a neuron cell fires a pulse each time the membrane has fallen by a threshold taken from the bias, a reset switch restores the membrane, and a counter tallies the pulses over each 20 us window. Full scale (1 uA) gives code 255.
+
+Its point is dead-time compensation. While the reset holds the membrane, the input charge of that time is lost. After each pulse a trimmed set of copies of the conveyor's common-gate device is steered onto the membrane for a fixed interval, so the restored charge scales with the input and the pulse rate stays proportional to it.
+
+```
+  vdda ----+--------------+------------------+
+           |              |                  |
+       nc_membrane    nc_reset           nc_neuron
+           |          (switch, hold)     (pmos threshold from the bias,
+  pd --+   +--- mem ------+------------------+  positive feedback)
+       |   |                                 |
+       |  nc_conveyor  <-- vg, pd -->  nc_pump (7 + trim copies,
+       |  (regulated cascode)              steered after rst for T_p)
+  photodiode                                 |
+                                 spike ------+---> dabra_ctrl ---> code[7:0], valid
+  iref --> nc_bias --> vbn vcn vbp vcp                  ^ clk (1 MHz), rst_n
+```
+
+## Threshold from the bias
+
+The cell of the neuromimetic ADC thesis (section 3.2.2) takes its threshold from an inverter's switching point, so the threshold, and with it the gain, follows VDD. Beside the counter and the chip's radio logic that is not acceptable. In DABRA the threshold is the source-gate drop of a cascoded PMOS whose source is on vdda and whose gate is on the membrane, loaded by a cascoded sink from the bias. The membrane, its reset level and the threshold all ride on vdda, so the charge per pulse follows the bias and the capacitor, not the supply. The one-shots end on trip levels from the bias for the same reason.
+
+## Blocks
+
+| Cell | Function | Ports |
+|---|---|---|
+| nc_bias | mirrors the 100 nA reference into gate lines, with an input filter | iref vbn vcn vbp vcp vdda vssa |
+| nc_conveyor | regulated cascode holding pd near 0.19 V, common-gate device of 50 unit fingers, booster with a lag network on vg | pd mem vg vbp vcp vdda vssa |
+| nc_membrane | cap_cmim from mem to vdda | mem vdda |
+| nc_neuron | bias-derived threshold detector with positive feedback, cleared by rst | mem rst spike vbn vcn vbp vcp vdda vssa |
+| nc_reset | reset switch with half-size dummy, rst follows spike and holds for the refractory time | mem spike rst vbn vbp vdda vssa |
+| nc_pump | base copy of 7 fingers and trim copies of 1, 2 and 4 fingers, steered onto mem for T_p after rst | pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa |
+| dabra_core | analog top with estimated wire loads, in cells/dabra_core.spice | pd spike iref trim0 trim1 trim2 vdda vssa |
+| dabra_ctrl | 13-bit pulse counter with Gray copy, two-flop synchroniser, 20-cycle window, saturating latch, in rtl/dabra_ctrl.sv | spike clk rst_n code[7:0] valid |
+
+The trim code n (trim2..trim0) steers (7 + n) of 64 fingers, and code 4 is the untrimmed setting.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make convert` | installs what the project needs, builds the logic and runs the whole converter at the typical corner, printing its code at 500 nA |
+| `make test` | installs what the project needs, builds everything, runs the Python tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`make sim BENCH=midpoint CORNER=slow` runs one bench at one corner. CI runs `bash .ci/run`, which calls `make test`.
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the d_cosim shim for Icarus, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under PDK_ROOT.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit for each block, and the analog top |
+| rtl/ | conversion control and its d_cosim wrapper |
+| benches/ | ngspice decks of the transistor benches |
+| dabra/ | pulse timing, codes, the trim fit and the command benches |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| tests/ | Python tests, test inputs and planted faults |
+| doc/ | design review table and notes on design failures |
