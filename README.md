@@ -39,7 +39,36 @@ The trim code n (trim2..trim0) steers (7 + n) of 64 fingers, and code 4 is the u
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from one whole `signoff run signoff/dabra.toml` on the working tree of this revision (8 cores, 36 minutes, 186 CPU minutes). Every figure is from the schematic with estimated wire loads. No layout is drawn and the model is not built, so no figure is from an extracted layout or from the model. Rows that are missed or not measured are listed, with their reasons, in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole converter with conversion control, latched code at 500 nA, typical | at least 96, at most 160 | 124 |  | tt | 124 | 124 | met on the schematic |
+| Whole converter with conversion control, latched code at 500 nA, a mid-range code at every corner | at least 40, at most 230 | 97 |  | slow | 97 | 170 | met on the schematic |
+| Code at 500 nA minus the mean of the codes at 125 and 875 nA, typical | at most 1 | 1.044 | LSB | tt | 1.044 | 1.044 | missed on the schematic |
+| Code at 500 nA minus the mean of the codes at 125 and 875 nA | at most 1.5 |  | LSB |  |  |  | not measured |
+| Midpoint error in the fixed-seed mismatch run | at most 1.5 | 1.8569 | LSB | tt sample 4 | 0.39681 | 1.8569 | missed on the schematic |
+| Code shift between 1.08 V and 1.32 V | at most 1 | 0.26771 | LSB | tt | 0.26771 | 0.26771 | met on the schematic |
+| Code shift under 50 mV peak-to-peak 10 MHz square ripple on the analog supply | at most 1 | 0.99358 | LSB | tt | 0.27074 | 0.99358 | met on the schematic |
+| Photodiode node movement from 10 nA to 1 uA | at most 10 | 6.4501 | mV | fast | 2.73 | 6.4501 | met on the schematic |
+| Phase margin of the regulated-cascode loop, worst of 10 nA, 100 nA and 1 uA | at least 45 | 48.108 | deg | slow | 48.108 | 58.041 | met on the schematic |
+| From the supply reaching 90% to the pulse interval at 500 nA within 1% of its final value | at most 10 |  | us |  |  |  | not measured |
+| Analog supply power at 1 uA input, reference current included | at most 6 | 5.4254 | uW | tt | 5.4254 | 5.4254 | met on the schematic |
+| INL over a 0 to 1 uA ramp after trim, on the model | at most 0.5 |  | LSB |  |  |  | not measured |
+| Model code minus transistor code at 500 nA, same trim | at most 1 |  | LSB |  |  |  | not measured |
+| DNL over a 0 to 1 uA ramp after trim, on the model | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| INL over a 0 to 1 uA ramp at the nominal trim code, on the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Gain error before trim, reported only | no limit |  | % |  |  |  | not measured (stretch) |
+| Failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow Liberty corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast Liberty corner | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations | at most 0 |  |  |  |  |  | not measured |
+| Spike rising edges per membrane reset in the neuron bench | at least 1, at most 1 | 0.97917 |  | slow | 0.97917 | 1 | missed on the schematic |
+| Shortest spike spacing in the neuron bench | at least 4 | 29.514 | ns | tt | 29.514 | 100.54 | met on the schematic |
+| Change of tau_p at code 4 between 125 and 875 nA | at most 2 | 432.31 | % | fast | 10.317 | 432.31 | missed on the schematic |
+
+The midpoint bench chose trim code 7 at every corner, and the codes at 1 uA were 231.4 at tt. The last three rows are the project's own block rows.
 
 ## Set-up and use
 
