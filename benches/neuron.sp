@@ -1,5 +1,5 @@
 neuron and reset with conveyor, membrane and photodiode model
-* The pump is absent, so the common-gate device carries all of the photocurrent.
+* no pump, so the common-gate device carries all of the photocurrent
 
 
 * supply

@@ -1,7 +1,6 @@
 pd node movement from 10 nA to 1 uA
-* bias + conveyor + pump (trim code 4, rst held low, copies on vg/pd) + photodiode model.
-* The membrane is held near vdda - 0.17 V by a source through 1 kohm (DC load), so the
-* "mean" of V(pd) is taken as its operating point at each current (no ripple in this bench).
+* the membrane is held near its mean level, vdda - 0.17 V, through 1 kohm, so the mean of
+* pd is its operating point at each current
 vdd vdda 0 {vdd}
 iref vdda iref 100n
 rref vdda iref 1g

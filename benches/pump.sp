@@ -1,13 +1,7 @@
 pump block bench: charge per pump interval on a real membrane ramp
-* bias + conveyor + pump + membrane + photodiode; mem reset by a bench PMOS switch
-* for 3 ns each period (rst drives the pump too); period = 78.4 fC / I.
-* Per code n at 500 nA: charge_fC_coden = extra charge that the pump port takes from mem in
-* one period (the 5th): its integral minus the charge of its unselected copies, which is
-* (7-n)/50 of the common-gate device's charge in the same period (same vg, pd and drain).
-* Whole-period integrals are used because the reset kick on vg makes the currents borrow
-* charge early in the period and repay it late, and the ports' capacitive currents on the
-* membrane ramp bias any window average. tau_ns_coden = charge/((1-s) I), s = (7+n)/64:
-* the time that the period law subtracts (ideally s*Tp/(1-s)).
+* each period the extra charge that the pump takes from mem is its port's integral less the
+* unselected copies' share, (7 - n)/50 of the common-gate device's. whole periods are used
+* because the reset kick on vg makes the currents borrow early in the period and repay late.
 .param iin=500n code=4 per={78.4f/iin}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 vdd vdda 0 {vdd}
