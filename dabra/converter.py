@@ -3,12 +3,12 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from dabra.pulses import code, pulse_times, pulses_between, read_waveform
+from dabra.pulses import code, pulse_times, pulses_between, read_waveform, read_waveforms
 from dabra.trimfit import fit_trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +16,6 @@ WINDOW = 20e-6
 STEP_AT = 100e-9
 SETTLE = 1.2e-6
 PERIODS = 8
-CODES = range(8)
 LSB_CURRENT = 1e-6 / 255
 
 
@@ -65,7 +64,6 @@ class Part:
     netlist: Path
     vdd: float
     runs: int = 0
-    log: list = field(default_factory=list)
 
     @classmethod
     def from_environment(cls):
@@ -238,10 +236,9 @@ def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
 
 
 def post_startup(folder):
-    time, spike = read_waveform(Path(folder) / "spike.txt", vector=0)
-    supply_time, supply = read_waveform(Path(folder) / "spike.txt", vector=1)
+    time, (spike, supply) = read_waveforms(Path(folder) / "spike.txt")
     times = pulse_times(time, spike, supply[-1] / 2)
-    settle, final = settle_time(times, supply_time, supply)
+    settle, final = settle_time(times, time, supply)
     report("settle_us", settle * 1e6)
     report("final_interval_ns", final * 1e9)
 
@@ -257,17 +254,16 @@ def post_convert(folder, latency=2, cycles=20):
     """Latched codes of dabra_ctrl and the pulses on spike in the windows it sampled."""
     path = Path(folder) / "convert.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    time, spike = read_waveform(path, vector=0)
-    clock_time, clock = read_waveform(path, vector=1)
-    strobe_time, strobe = read_waveform(path, vector=2)
-    bits = [read_waveform(path, vector=3 + k)[1] for k in range(8)]
+    time, (spike, clock, strobe, *bits) = read_waveforms(path)
+    if len(bits) != 8:
+        raise ValueError(f"{path}: {len(bits)} code bits, expected 8")
     spikes = pulse_times(time, spike, vdd / 2)
-    edges = pulse_times(clock_time, clock, float(np.max(clock)) / 2)
-    strobes = pulse_times(strobe_time, strobe, 0.5)
+    edges = pulse_times(time, clock, float(np.max(clock)) / 2)
+    strobes = pulse_times(time, strobe, 0.5)
     if len(strobes) == 0:
         raise ValueError("dabra_ctrl never raised valid")
     for index, moment in enumerate(strobes):
-        sample = min(np.searchsorted(strobe_time, moment + 0.2e-6), len(strobe_time) - 1)
+        sample = min(np.searchsorted(time, moment + 0.2e-6), len(time) - 1)
         latched = sum(int(bits[k][sample] > 0.5) << k for k in range(8))
         edge = np.searchsorted(edges, moment) - 1
         first, last = edge - latency - cycles, edge - latency
@@ -281,11 +277,16 @@ def post_convert(folder, latency=2, cycles=20):
     report("windows", len(strobes))
 
 
-def run_bench_deck(part, name):
-    """One of the project's decks, with signoff's header and cells, then its measurement."""
+def bench_deck(part, name, netlist=None):
+    """Text of one of the project's decks with signoff's header and cells included after its title."""
     title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    text = f"{title}\n.include {part.header}\n.include {part.netlist}\n{body}".replace("$ROOT", str(ROOT))
-    output = run_ngspice(part.folder, text, name)
+    cells = part.netlist if netlist is None else netlist
+    return f"{title}\n.include {part.header}\n.include {cells}\n{body}".replace("$ROOT", str(ROOT))
+
+
+def run_bench_deck(part, name):
+    """One of the project's decks, then its measurement."""
+    output = run_ngspice(part.folder, bench_deck(part, name), name)
     for line in output.splitlines():
         if FIGURE.match(line):
             print(line.strip())

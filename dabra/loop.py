@@ -1,6 +1,6 @@
 import sys
 
-from dabra.converter import FIGURE, ROOT, Part, SimulationError, run_ngspice
+from dabra.converter import FIGURE, Part, SimulationError, bench_deck, run_ngspice
 
 PROBE = "vloopprobe"
 
@@ -34,9 +34,7 @@ def main():
         part = Part.from_environment()
         probed = part.folder / "cells_probe.spice"
         probed.write_text(insert_probe(part.netlist.read_text()))
-        title, body = (ROOT / "benches/stability.sp").read_text().split("\n", 1)
-        output = run_ngspice(part.folder, f"{title}\n.include {part.header}\n.include {probed}\n{body}",
-                             "stability")
+        output = run_ngspice(part.folder, bench_deck(part, "stability", probed), "stability")
         figures = [line.strip() for line in output.splitlines() if FIGURE.match(line)]
         if not figures:
             raise SimulationError(f"no figures, see {part.folder / 'stability.log'}")

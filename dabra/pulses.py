@@ -5,6 +5,14 @@ import numpy as np
 
 def read_waveform(path, vector=0):
     """Time and voltage of one vector from an ngspice wrdata file (time and value pairs)."""
+    time, values = read_waveforms(path)
+    if not 0 <= vector < len(values):
+        raise ValueError(f"{path}: vector {vector} asked for, the file has {len(values)}")
+    return time, values[vector]
+
+
+def read_waveforms(path):
+    """The shared time axis and every vector of an ngspice wrdata file."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such waveform file")
@@ -32,14 +40,12 @@ def read_waveform(path, vector=0):
         raise ValueError(f"{path}: holds a value that is not finite")
 
     vectors = data.shape[1] // 2
-    if not 0 <= vector < vectors:
-        raise ValueError(f"{path}: vector {vector} asked for, the file has {vectors}")
     time = data[:, 0]
     for index in range(1, vectors):
         if not np.array_equal(data[:, 2 * index], time):
             raise ValueError(f"{path}: the vectors do not share one time axis")
     _check_time(time, str(path))
-    return time, data[:, 2 * vector + 1]
+    return time, [data[:, 2 * index + 1] for index in range(vectors)]
 
 
 def _check_time(time, where):
