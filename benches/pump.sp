@@ -1,82 +1,168 @@
-pump block bench: charge per pump interval on a real membrane ramp
-* each period the extra charge that the pump takes from mem is its port's integral less the
-* unselected copies' share, (7 - n)/50 of the common-gate device's. whole periods are used
-* because the reset kick on vg makes the currents borrow early in the period and repay late.
-.param iin=500n code=4 per={78.4f/iin}
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
-vdd vdda 0 {vdd}
-iref vdda iref 100n
-rref vdda iref 1g
-cref vdda iref 1p
-xb iref vbn vcn vbp vcp vdda 0 nc_bias
-xc pd memc vg vbp vcp vdda 0 nc_conveyor
-vcm mem memc 0
-xp pd vg memp rst trim0 trim1 trim2 vbn vbp vdda 0 nc_pump
-vpm mem memp 0
-xm mem vdda nc_membrane
-* photodiode: n+/p-sub diode about 73 um square (4.6 pF) with the photocurrent
-xpd 0 pd dantenna w=73u l=73u
-iin pd 0 {iin}
-* reset: PMOS switch on for about 3 ns each period, rst high at the same time
-xrs mem rstg vdda vdda sg13_lv_pmos w=2u l=0.13u
-vrg rstg 0 pulse(0 {vdd} 3n 0.1n 0.1n {per-3.2n} {per})
-vrst rst 0 pulse({vdd} 0 3n 0.1n 0.1n {per-3.2n} {per})
-* trim pins through 1 kohm
-vt0 t0s 0 {vdd*b0}
-vt1 t1s 0 {vdd*b1}
-vt2 t2s 0 {vdd*b2}
-rt0 t0s trim0 1k
-rt1 t1s trim1 1k
-rt2 t2s trim2 1k
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18
+pump with conveyor, photodiode model and membrane on a real membrane ramp
+
+.param iin=500n per={78.4f/iin}
+
+* supply, with the pump's ground metered
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vmeter vssa pumpgnd 0
+
+* reference current, as a pmos mirror output would deliver it
+ireference vdda iref 100n
+rreference vdda iref 1g
+creference vdda iref 1p
+
+* photodiode
+xphotodiode vssa pd dantenna w=73u l=73u
+iphoto pd vssa {iin}
+
+* blocks, with the membrane currents of conveyor and pump metered
+xbias iref vbn vcn vbp vcp vdda vssa nc_bias
+xconv pd memc vg vbp vcp vdda vssa nc_conveyor
+vconv mem memc 0
+xpump pd vg memp rst trim0 trim1 trim2 vbn vbp vdda pumpgnd nc_pump
+vpump mem memp 0
+xmemb mem vdda cap_cmim w=11.5u l=11.5u
+
+* reset switch and half-size dummy as in nc_reset, rst high for 5 ns at the top of each period
+xswitch mem gate vdda vdda sg13_lv_pmos w=4u l=0.13u
+xdummy mem rst mem vdda sg13_lv_pmos w=2u l=0.13u
+vgate gates 0 pulse(0 {vdd} 5n 0.3n 0.3n {per-5.6n} {per})
+vrst rsts 0 pulse({vdd} 0 5n 0.3n 0.3n {per-5.6n} {per})
+rgate gates gate 1k
+rrst rsts rst 1k
+
+* trim pins, stepped through the codes between pump intervals
+* with hold set, code 4 is set during the first reset and kept
+.param hold=0 settle=3
+.param t1={hold ? 1n : (settle+1.6)*per} t2={hold ? 2n : t1+2*per} t3={hold ? 3n : t2+2*per}
+.param t4={hold ? 4n : t3+2*per} t5={hold ? 1 : t4+2*per} t6={hold ? 2 : t5+2*per} t7={hold ? 3 : t6+2*per}
+vtrim0 trim0s 0 pwl(0 0 {t1} 0 {t1+0.3n} {vdd} {t2} {vdd} {t2+0.3n} 0 {t3} 0 {t3+0.3n} {vdd}
++ {t4} {vdd} {t4+0.3n} 0 {t5} 0 {t5+0.3n} {vdd} {t6} {vdd} {t6+0.3n} 0 {t7} 0 {t7+0.3n} {vdd})
+vtrim1 trim1s 0 pwl(0 0 {t2} 0 {t2+0.3n} {vdd} {t4} {vdd} {t4+0.3n} 0 {t6} 0 {t6+0.3n} {vdd})
+vtrim2 trim2s 0 pwl(0 0 {t4} 0 {t4+0.3n} {vdd})
+rtrim0 trim0s trim0 1k
+rtrim1 trim1s trim1 1k
+rtrim2 trim2s trim2 1k
+
+* wire loads
+cmem mem vssa 8f
+cvg vg vssa 4f
+cpd pd vssa 20f
+crst rst vssa 5f
+
+.option method=gear reltol=1e-4
+.save i(vconv) i(vpump) i(vmeter) v(rst) v(xpump.run)
+
 .control
-save i(vcm) i(vpm) v(xp.p) v(mem) v(pd) v(vg) v(xp.ramp) v(xp.sense) v(xp.dump) i(vdd)
-let vdd = 1.2
-* measured period is the 5th: from 3n + 4 per + 3.2n (end of reset) over one period
-define pmeas(a) a
-foreach cur 500e-9 125e-9 875e-9
-  if $cur = 500e-9
-    let codes = vector(8)
-  else
-    let codes = 4
+* Each figure is taken over whole periods, from 3 ns before a reset to 3 ns before the next, so
+* that the reset kick on vg, which makes the currents borrow early in a period and repay late,
+* drops out. About 3 us pass before the first measured period, for the loop and the bias lines
+* to settle from the operating point. Codes 0 to 7 then take two periods each, and the charges
+* are the means over both. At 125 nA code 4 is held from the start.
+* The pump charge q of a period is the integral of the pump's mem current, and the membrane
+* current im is the conveyor's mem charge over the period. q = tau im + q0, so tau is the slope
+* of q against im between two currents, and the constant part q0 drops out.
+let currents = vector(3)
+let currents[0] = 500n
+let currents[1] = 875n
+let currents[2] = 125n
+let charge = vector(24)
+let membrane = vector(24)
+let supply = 0
+let tp = 0
+let run = 0
+while run < 3
+  let current = currents[run]
+  alterparam iin = $&current
+  let period = 78.4f / current
+  let settle = floor(3u / period) + 1
+  alterparam settle = $&settle
+  let code = 0
+  let codes = 8
+  let stop = (settle + 16) * period
+  if run = 2
+    alterparam hold = 1
+    let code = 4
+    let codes = 5
+    let stop = (settle + 2) * period
   end
-  foreach nc $&codes
-    alterparam iin = $cur
-    alterparam code = $nc
-    reset
-    let per = 78.4e-15/$cur
-    let tstop = 3e-9 + 5*per + 5e-9
-    tran 0.1n $&tstop 0 0.25n
-    let t1 = 3e-9 + 4*per
-    let t2 = t1 + per
-    let vh = v(vdda)[0]/2
-    meas tran tp trig v(xp.p) val=$&vh rise=5 targ v(xp.p) val=$&vh fall=5
-    meas tran qpm integ i(vpm) from=$&t1 to=$&t2
-    meas tran qcm integ i(vcm) from=$&t1 to=$&t2
-    let q = qpm - (7-$nc)/50*qcm
-    let s = (7+$nc)/64
-    let tau = q/((1-s)*$cur)
-    let qf = q*1e15
-    let taun = tau*1e9
-    let tpn = tp*1e9
-    if $cur = 500e-9
-      echo "charge_fC_code$nc = $&qf"
-      echo "tau_ns_code$nc = $&taun"
-      if $nc = 4
-        echo "tp_ns = $&tpn"
-        set tau4_500 = "$&taun"
+  reset
+  * a code step is about 0.1 fC per period, and a 0.5 ns step limit scattered the steps by a third
+  tran 0.05n $&stop 0 0.2n
+  while code < codes
+    let measured = settle + 2*code
+    if run = 2
+      let measured = settle
+    end
+    let start = measured * period - 3n
+    let finish = start + 2 * period
+    meas tran qpump integ i(vpump) from=$&start to=$&finish
+    meas tran qconv integ i(vconv) from=$&start to=$&finish
+    let charge[8*run + code] = qpump / 2
+    let membrane[8*run + code] = qconv / (2 * period)
+    if run = 1
+      if code = 4
+        meas tran qmeter integ i(vmeter) from=$&start to=$&finish
+        let supply = -qmeter / 2
       end
     end
-    if $cur = 125e-9
-      echo "tau_ns_code4_125n = $&taun"
-      set tau4_125 = "$&taun"
+    if run = 0
+      if code = 4
+        let level = vecmax(v(rst)) / 2
+        let fall = measured + 1
+        meas tran tstart when v(rst)=$&level fall=$&fall
+        meas tran tend when v(xpump.run)=$&level fall=$&fall
+        let tp = tend - tstart
+      end
     end
-    if $cur = 875e-9
-      echo "tau_ns_code4_875n = $&taun"
-      let rchg = 100*abs(taun - $tau4_125)/$tau4_500
-      echo "tau_change_pct = $&rchg"
-    end
+    let code = code + 1
   end
+  let run = run + 1
 end
+
+* proportional part, from 500 and 875 nA
+let tau = vector(8)
+let code = 0
+while code < 8
+  let tau[code] = (charge[8 + code] - charge[code]) / (membrane[8 + code] - membrane[code])
+  let code = code + 1
+end
+let taulow = (charge[4] - charge[20]) / (membrane[4] - membrane[20])
+let tauhigh = tau[4]
+let constant = charge[4] - taulow * membrane[4]
+
+* supply of one-shot and steering drive, as the mean ground charge of a period at 875 nA repeated
+* at 12.75 MHz
+let oneshot_ua = supply * 12.75e6 * 1e6
+let tp_ns = tp * 1e9
+let tau_ns = tau * 1e9
+let tau_ns_code0 = tau_ns[0]
+let tau_ns_code1 = tau_ns[1]
+let tau_ns_code2 = tau_ns[2]
+let tau_ns_code3 = tau_ns[3]
+let tau_ns_code4 = tau_ns[4]
+let tau_ns_code5 = tau_ns[5]
+let tau_ns_code6 = tau_ns[6]
+let tau_ns_code7 = tau_ns[7]
+let charge_const_fc = constant * 1e15
+let tau_ns_code4_low = taulow * 1e9
+let tau_ns_code4_high = tauhigh * 1e9
+let tau_change_pct = 100 * abs(taulow - tauhigh) / ((taulow + tauhigh) / 2)
+let step_min_ns = tau_ns[1] - tau_ns[0]
+let code = 1
+while code < 7
+  if (tau_ns[code + 1] - tau_ns[code]) < step_min_ns
+    let step_min_ns = tau_ns[code + 1] - tau_ns[code]
+  end
+  let code = code + 1
+end
+let span_low_ns = tau_ns[0]
+let span_high_ns = tau_ns[7]
+print tp_ns
+print tau_ns_code0 tau_ns_code1 tau_ns_code2 tau_ns_code3 tau_ns_code4 tau_ns_code5 tau_ns_code6 tau_ns_code7
+print charge_const_fc tau_ns_code4_low tau_ns_code4_high tau_change_pct
+print step_min_ns span_low_ns span_high_ns oneshot_ua
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -3,7 +3,12 @@
 
 * common-gate device
 * 50 of the 64 unit fingers (w=0.15u l=0.13u), the short channel keeps vg above the booster's knee at 10 nA
-xcg mem vg pd vssa sg13_lv_nmos w=7.5u l=0.13u ng=50
+xcg cgd vg pd vssa sg13_lv_nmos w=7.5u l=0.13u ng=50
+
+* cascode, gate on vdda
+* it holds the common-gate drain where the steering pairs hold the copies' drains, so the copies
+* keep their ratio, and it keeps the reset's step on mem off vg
+xcas mem vdda cgd vssa sg13_lv_nmos w=4.2u l=0.13u ng=14
 
 * booster
 * 8u/2u sets pd near 0.19 V at about 0.9 uA

@@ -7,76 +7,96 @@ xc0 d0 vg pd vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc1 d1 vg pd vssa sg13_lv_nmos w=0.3u l=0.13u ng=2
 xc2 d2 vg pd vssa sg13_lv_nmos w=0.6u l=0.13u ng=4
 
-* steering switches (PMOS, complementary gates)
-xsbm db pb mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xsbd db p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xs0m d0 gm0 mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xs0d d0 gd0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xs1m d1 gm1 mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xs1d d1 gd1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xs2m d2 gm2 mem vdda sg13_lv_pmos w=0.3u l=0.13u
-xs2d d2 gd2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+* steering pairs
+* nmos pairs with their sources on the copy drain, so that drain sits one gate drop below vdda
+* whether the copy feeds mem or the dump, and moves no charge between them
+xsbm mem run db vssa sg13_lv_nmos w=0.3u l=0.13u
+xsbd vdda dumpb db vssa sg13_lv_nmos w=0.3u l=0.13u
+xs0m mem steer0 d0 vssa sg13_lv_nmos w=0.3u l=0.13u
+xs0d vdda dump0 d0 vssa sg13_lv_nmos w=0.3u l=0.13u
+xs1m mem steer1 d1 vssa sg13_lv_nmos w=0.3u l=0.13u
+xs1d vdda dump1 d1 vssa sg13_lv_nmos w=0.3u l=0.13u
+xs2m mem steer2 d2 vssa sg13_lv_nmos w=0.3u l=0.13u
+xs2d vdda dump2 d2 vssa sg13_lv_nmos w=0.3u l=0.13u
 
-* half-size dummies on mem, driven by the complementary gate (charge-injection cancel)
-xybm mem p mem vdda sg13_lv_pmos w=0.15u l=0.13u
-xy0m mem gd0 mem vdda sg13_lv_pmos w=0.15u l=0.13u
-xy1m mem gd1 mem vdda sg13_lv_pmos w=0.15u l=0.13u
-xy2m mem gd2 mem vdda sg13_lv_pmos w=0.15u l=0.13u
+* dummies on mem, half width, on the complementary gate
+xybm mem dumpb mem vssa sg13_lv_nmos w=0.15u l=0.13u
+xy0m mem dump0 mem vssa sg13_lv_nmos w=0.15u l=0.13u
+xy1m mem dump1 mem vssa sg13_lv_nmos w=0.15u l=0.13u
+xy2m mem dump2 mem vssa sg13_lv_nmos w=0.15u l=0.13u
 
-* dump on vdda
-* a dump below vdda makes the copies' drains carry a fixed charge onto mem at every pulse
-
-* one-shot
-* rst inverter
-xirp rstb rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+* rst complement
+xirp rstb rst vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xirn rstb rst vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-* ramp: held at vssa by rst, charged by two vbp units in series, about 25 nA, 4 um2
-xrr ramp rst vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xrs1 rs vbp vdda vdda sg13_lv_pmos w=1u l=2u
-xrs2 ramp vbp rs vdda sg13_lv_pmos w=1u l=2u
-* sensing stage: NMOS on the ramp, starved PMOS load (two vbp units in series)
-xsn sense ramp vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xsl1 sl vbp vdda vdda sg13_lv_pmos w=1u l=2u
-xsl2 sense vbp sl vdda sg13_lv_pmos w=1u l=2u
-* sense preset while rst is high
-xsr sense rstb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-* pb = nand(rstb, sense), p = !pb
-xnp1 pb rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xnp2 pb sense vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xnn1 pb rstb nx vssa sg13_lv_nmos w=0.3u l=0.13u
-xnn2 nx sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xip p pb vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xin p pb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
-* trim decode, bit k: gm = nor(p, !trim), gd = !gm
-* gd follows gm through one more inverter, so at the pump's start the mem switch closes
-* before the dump switch opens (make before break); a floating copy drain would otherwise
-* be kicked by the dump gate's edge and dump that charge onto mem (the 1-finger bit was
-* lost that way). At the end the mem switch opens first; the drain then goes to vdda.
-xt0p t0b trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xt0n t0b trim0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xm0p1 m0x p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xm0p2 gm0 t0b m0x vdda sg13_lv_pmos w=0.3u l=0.13u
-xm0n1 gm0 p vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xm0n2 gm0 t0b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xd0p gd0 gm0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xd0n gd0 gm0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* local line
+* the one-shot hangs on a local diode rather than on vbp, because vbp also sets the booster
+* load and a millivolt kick on it moves vg for the whole pump interval
+* a quarter of a vbp unit, 8 um2 for matching
+xmb vloc vbp vdda vdda sg13_lv_pmos w=1u l=8u
+xml vloc vloc vssa vssa sg13_lv_nmos w=1u l=8u
+* about 38 fF, so the trip's kick on vloc stays small and leaves no shift that grows with the pulse rate
+xmc vloc vssa cap_cmim w=5u l=5u
 
-xt1p t1b trim1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xt1n t1b trim1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xm1p1 m1x p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xm1p2 gm1 t1b m1x vdda sg13_lv_pmos w=0.3u l=0.13u
-xm1n1 gm1 p vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xm1n2 gm1 t1b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xd1p gd1 gm1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xd1n gd1 gm1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* ramp, preset to vdda by rst
+* the starving current is steered, never cut, so its drain and vloc stay put
+* 3.3 times the diode, about 41 nA, sets T_p near 47 ns
+xrsc rn vloc vssa vssa sg13_lv_nmos w=1.64u l=4u
+xrsa ramp run rn vssa sg13_lv_nmos w=0.15u l=0.13u
+xrsb vdda dumpb rn vssa sg13_lv_nmos w=0.15u l=0.13u
+xrcl ramp rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xrcp ramp vdda cap_cmim w=1.2u l=1.2u
 
-xt2p t2b trim2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xt2n t2b trim2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xm2p1 m2x p vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xm2p2 gm2 t2b m2x vdda sg13_lv_pmos w=0.3u l=0.13u
-xm2n1 gm2 p vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xm2n2 gm2 t2b vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xd2p gd2 gm2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
-xd2n gd2 gm2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* trip sensor on the ramp, with a starved load from vloc
+* the load is cut and sense pulled up once senseb falls, so the trip regenerates and leaves no idle current
+* w/l of a vbp unit, so the trip is its source-gate drop at the load current
+xsen sense ramp vdda vdda sg13_lv_pmos w=0.5u l=1u
+* twice the diode, about 25 nA
+xsld sld vloc vssa vssa sg13_lv_nmos w=1u l=4u
+xsls sense senseb sld vssa sg13_lv_nmos w=0.15u l=0.13u
+xspr sense rst vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* a long device in series limits the crowbar current while sense rises slowly, and keeps
+* its gate off sense
+xsip senseb sense sp vdda sg13_lv_pmos w=0.15u l=0.13u
+xsir sp vssa vdda vdda sg13_lv_pmos w=0.15u l=2u
+xsin senseb sense vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* long, so the trip regenerates gently
+xsfb sfb senseb vdda vdda sg13_lv_pmos w=0.15u l=0.5u
+xsfe sense rst sfb vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* wire loads
+* the trip's feedback loop closes through sense and senseb; with 1 fF on each the core decks
+* still stopped with timestep too small at the trip at slow
+csense sense vssa 2f
+csenseb senseb vssa 2f
+
+* dumpb = nand(rstb, senseb), low while the pump runs
+xnp1 dumpb rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xnp2 dumpb senseb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xnn1 dumpb rstb nr vssa sg13_lv_nmos w=0.15u l=0.13u
+xnn2 nr senseb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xrnp run dumpb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xrnn run dumpb vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+
+* trim drive, dump = nand(run, trim)
+xd0p1 dump0 run vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xd0p2 dump0 trim0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xd0n1 dump0 run n0 vssa sg13_lv_nmos w=0.15u l=0.13u
+xd0n2 n0 trim0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xm0p steer0 dump0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xm0n steer0 dump0 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+
+xd1p1 dump1 run vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xd1p2 dump1 trim1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xd1n1 dump1 run n1 vssa sg13_lv_nmos w=0.15u l=0.13u
+xd1n2 n1 trim1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xm1p steer1 dump1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xm1n steer1 dump1 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+
+xd2p1 dump2 run vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xd2p2 dump2 trim2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xd2n1 dump2 run n2 vssa sg13_lv_nmos w=0.15u l=0.13u
+xd2n2 n2 trim2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xm2p steer2 dump2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xm2n steer2 dump2 vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends

@@ -13,7 +13,10 @@ xsin spiken spike vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xrcl ramp spike vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xrpk ramp rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 * short for current per area, 4 um2 for matching
-xrsc ramp vbp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4
+* the switch keeps the source's drain off the ramp while spike holds it low, so no current is drawn
+* then and the drain's charge lifts the ramp at once when spike falls
+xrsc rsrc vbp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4
+xrsw ramp spike rsrc vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * trip sensor with starved load, two bias units
 xsen sense ramp vssa vssa sg13_lv_nmos w=1u l=0.13u
