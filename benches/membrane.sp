@@ -138,5 +138,6 @@ let leak_code15_pa = 1e12 * abs(leakin)
 echo "leak_code15_pa = $&leak_code15_pa"
 echo "tau_ns = $tau"
 print cap steps settle_down settle_up
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

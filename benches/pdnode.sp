@@ -8,7 +8,14 @@ cref vdda iref 1p
 xb iref vbn vcn vbp vcp vdda 0 nc_bias
 xc pd mem vg vbp vcp vdda 0 nc_conveyor
 xp pd vg mem rst trim0 trim1 trim2 vbn vbp vdda 0 nc_pump
-xm mem vdda nc_membrane
+xm mem gain0 gain1 gain2 gain3 vdda 0 nc_membrane
+* gain code 8 through 1 kohm
+vg0 g0s 0 0
+vg3 g3s 0 {vdd}
+rg0 g0s gain0 1k
+rg1 g0s gain1 1k
+rg2 g0s gain2 1k
+rg3 g3s gain3 1k
 vms mems 0 {vdd-0.17}
 rms mems mem 1k
 * photodiode: n+/p-sub diode about 73 um square (4.6 pF) with the photocurrent
@@ -39,5 +46,6 @@ echo "pd_1u_mv = $&pd_1u_mv"
 echo "shift_mv = $&shift_mv"
 echo "vg_10n_mv = $&vg_10n_mv"
 echo "vg_1u_mv = $&vg_1u_mv"
+shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end

@@ -1,16 +1,15 @@
 * dabra_core
-.subckt dabra_core pd spike iref trim0 trim1 trim2 vdda vssa
+.subckt dabra_core pd spike iref trim0 trim1 trim2 gain0 gain1 gain2 gain3 vdda vssa
 xbias iref vbn vcn vbp vcp vdda vssa nc_bias
 xconv pd mem vg vbp vcp vdda vssa nc_conveyor
-xmem mem vdda nc_membrane
+xmem mem gain0 gain1 gain2 gain3 vdda vssa nc_membrane
 xneuron mem rst spike vbn vcn vbp vcp vdda vssa nc_neuron
 xreset mem spike rst vbn vbp vdda vssa nc_reset
 xpump pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa nc_pump
 
 * estimated wire loads
-* membrane plate routing, mostly to vdda and about 8 fF to the substrate
-cwmem mem vdda 7f
-cwmemsub mem vssa 8f
+* membrane route to the neuron, reset, conveyor and pump; the membrane's own wiring is in its layout
+cwmem mem vssa 5f
 * gate line across the pump row
 cwvg vg vssa 4f
 * photodiode route from the pad ring

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -9,20 +10,25 @@ from pathlib import Path
 import numpy as np
 
 from dabra.pulses import code, pulse_times, pulses_between, read_waveform, read_waveforms
-from dabra.trimfit import fit_trim
+from dabra.trimfit import (CEILING, FULL_SCALE, GAIN_CODES, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW,
+                           Codes, choose_gain, choose_pump, fit_trim, pump_step, residual_at)
 
 ROOT = Path(__file__).resolve().parent.parent
-WINDOW = 20e-6
 STEP_AT = 100e-9
-SETTLE = 1.2e-6
-PERIODS = 8
+EDGE = 100e-9
+SETTLE = 1.0e-6
+FIT_PERIODS = 4
+FIT_CURRENTS = (125e-9, 500e-9, 875e-9)
+MIDPOINT_CURRENTS = (125e-9, 500e-9, 875e-9)
 LSB_CURRENT = 1e-6 / 255
+LEVELS = 4
 
+# a 1 uA code of 160 is the lowest gain that an untrimmed part reaches, so level lengths
+# planned with it hold the wanted number of periods at every corner
+SLOWEST_FULL_SCALE_CODE = 160
 
-# step limits tried in turn when ngspice stops with "timestep too small"
-STEP_LIMITS = (None, 0.25e-9, 0.1e-9)
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+PARAMETER = re.compile(r"(?<![\w.])([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -30,31 +36,88 @@ class SimulationError(RuntimeError):
 
 
 def run_ngspice(folder, text, name="deck"):
-    """Run a deck in folder, with a tighter step limit after a timestep failure; returns the output."""
-    for limit in STEP_LIMITS:
-        deck = text if limit is None else TRAN.sub(lambda match: f"{match.group(1)} 0 {limit:.3g}", text)
-        (folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (folder / f"{name}.log").write_text(output)
-        if "timestep too small" in output.lower():
-            print(f"{name}: timestep too small with step limit {limit}, retried", file=sys.stderr)
-            continue
-        errors = [line for line in output.splitlines()
-                  if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
-                  or "simulation interrupted" in line.lower()]
-        if result.returncode != 0 or errors:
-            raise SimulationError(f"{folder / name}.sp: ngspice failed: {'; '.join(errors[:3])}")
-        return output
-    raise SimulationError(f"{folder / name}.sp: timestep too small at every step limit")
+    """Run a deck in folder and return its output; any ngspice failure raises."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
+              or "timestep too small" in line.lower() or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{folder / name}.sp: ngspice failed: {'; '.join(errors[:3])}")
+    return output
+
+
+def set_params(text, values):
+    """Deck text with the given .param values replaced; every name must be on a .param line."""
+    missing = set(values)
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            def replace(match):
+                name = match.group(1)
+                if name in values:
+                    missing.discard(name)
+                    return f"{name}={values[name]:.6g}"
+                return match.group(0)
+            line = PARAMETER.sub(replace, line)
+        lines.append(line)
+    if missing:
+        raise SimulationError(f"no .param line sets {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(part, name, netlist=None):
+    """Text of one of the project's decks with signoff's header and cells included after its title."""
+    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+    cells = part.netlist if netlist is None else netlist
+    return f"{title}\n.include {part.header}\n.include {cells}\n{body}".replace("$ROOT", str(ROOT))
+
+
+def nominal_period(current):
+    """Longest pulse period expected at a current, before or after trim."""
+    return WINDOW / (SLOWEST_FULL_SCALE_CODE * current / FULL_SCALE)
 
 
 @dataclass
 class Setting:
-    trim: int = 4
+    trim: int = PUMP_NOMINAL
+    gain: int = GAIN_NOMINAL
     vdd: float | None = None
+    temp: float | None = None
     ripple: float = 0.0
+
+
+@dataclass
+class Levels:
+    """Input levels of one transient, each from its start to its end (s)."""
+    currents: list
+    starts: list
+    ends: list
+
+    @classmethod
+    def plan(cls, currents, lengths):
+        starts, ends = [], []
+        moment = STEP_AT
+        for length in lengths:
+            starts.append(moment)
+            moment += length
+            ends.append(moment)
+        return cls(list(currents), starts, ends)
+
+    def params(self):
+        if not 1 <= len(self.currents) <= LEVELS:
+            raise SimulationError(f"{len(self.currents)} input levels, the deck holds 1 to {LEVELS}")
+        padded = self.currents + [self.currents[-1]] * (LEVELS - len(self.currents))
+        values = {f"iin{index + 1}": current for index, current in enumerate(padded)}
+        # each level after the first starts at the end of the one before, less its 100 ns edge
+        boundaries = [end - EDGE for end in self.ends[:-1]]
+        last = self.ends[-1]
+        boundaries += [last + (index + 1) * 1e-6 for index in range(LEVELS - 1 - len(boundaries))]
+        values.update({f"end{index + 1}": moment for index, moment in enumerate(boundaries)})
+        values["tstop"] = last
+        return values
 
 
 @dataclass
@@ -87,129 +150,214 @@ class Part:
         lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, setting, current, stop):
+    def new_folder(self):
+        self.runs += 1
+        folder = self.folder / f"run{self.runs}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+        return folder
+
+    def deck(self, name, setting, values):
+        text = bench_deck(self, name)
+        text = set_params(text, {"trim": setting.trim, "gain": setting.gain, "ripple": setting.ripple, **values})
+        # supply and temperature away from the corner's own, after signoff's header sets them
+        moved = [f".param vdd={setting.vdd}"] * (setting.vdd is not None) + [f".temp {setting.temp}"] * (setting.temp is not None)
+        if moved:
+            text = text.replace(f".include {self.netlist}\n", f".include {self.netlist}\n" + "\n".join(moved) + "\n", 1)
+        return text
+
+    def transient(self, setting, levels):
+        """Spike times and pump intervals of one run of the window deck."""
+        folder = self.new_folder()
+        run_ngspice(folder, self.deck("window", setting, levels.params()), "window")
+        time, (spike, pump) = read_waveforms(folder / "window.txt")
         vdd = self.vdd if setting.vdd is None else setting.vdd
-        lines = [
-            f"* dabra conversion at trim {setting.trim}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".param vdd={vdd}",
-            f".param iin={current} iref=100n tstep={STEP_AT} trim={setting.trim} ripple={setting.ripple}",
-            ".option method=trap reltol=1e-4",
-            f".include {ROOT}/benches/common/supply.spice",
-            f".include {ROOT}/benches/common/front.spice",
-            ".save v(spike)",
-            ".control",
-            "set wr_singlescale",
-            f"tran 1n {stop:.4e}",
-            "wrdata spike.txt v(spike)",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+        return pulse_times(time, spike, vdd / 2), pump_intervals(time, pump, vdd / 2)
 
-    def simulate(self, setting, currents, stops):
-        """Spike times for each current, from one ngspice run of the core each."""
-        vdd = self.vdd if setting.vdd is None else setting.vdd
-        spikes = []
-        for current, stop in zip(currents, stops):
-            self.runs += 1
-            folder = self.folder / f"run{self.runs}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
-            run_ngspice(folder, self.deck(setting, current, stop))
-            time, voltage = read_waveform(folder / "spike.txt")
-            spikes.append(pulse_times(time, voltage, vdd / 2))
-        return spikes
+    def steady(self, setting, currents):
+        """Settled pulse periods and pump intervals at each current, from one stepped transient."""
+        lengths = [SETTLE + (FIT_PERIODS + 1.5) * nominal_period(current) for current in currents]
+        levels = Levels.plan(list(currents), lengths)
+        spikes, intervals = self.transient(setting, levels)
+        return settled_periods(spikes, levels), float(np.median(intervals))
 
-    def periods(self, setting, currents):
-        """Mean pulse period over the last PERIODS intervals, after settling."""
-        stops = [STEP_AT + SETTLE + (PERIODS + 2) * self.nominal_period(current) for current in currents]
-        spikes = self.simulate(setting, currents, stops)
-        result = []
-        for current, times in zip(currents, spikes):
-            settled = times[times > STEP_AT + SETTLE]
-            if len(settled) < PERIODS + 1:
-                raise SimulationError(f"{len(settled)} pulses after settling at {current:.3g} A")
-            result.append(float(np.mean(np.diff(settled[-(PERIODS + 1):]))))
-        return result
+    def fit(self, setting, full_scale=False):
+        """The period law fitted at the three trim currents, with the code of each current."""
+        currents = list(FIT_CURRENTS) + [FULL_SCALE] * full_scale
+        periods, interval = self.steady(setting, currents)
+        return {
+            "fit": fit_trim(list(FIT_CURRENTS), periods[:len(FIT_CURRENTS)]),
+            "codes": dict(zip(currents, steady_codes(periods))),
+            "pump_interval": interval,
+        }
 
-    @staticmethod
-    def nominal_period(current):
-        # about 0.8 of the typical gain is the slow corner
-        return 1.25 * WINDOW / (current / LSB_CURRENT)
-
-    def codes(self, setting, currents):
-        """Pulses in a 20 us window plus the fraction of the last interval."""
-        start = STEP_AT + SETTLE
-        stop = start + WINDOW
-        spikes = self.simulate(setting, currents,
-                               [stop + 2.5 * self.nominal_period(current) for current in currents])
-        return [code(times, start, stop) for times in spikes]
+    def window_codes(self, setting, currents):
+        """Pulses in a 20 us window plus the fraction of the last interval, at each current."""
+        lengths = [SETTLE + 1.5 * nominal_period(current) + WINDOW + 2.5 * nominal_period(current)
+                   for current in currents]
+        levels = Levels.plan(currents, lengths)
+        spikes, _ = self.transient(setting, levels)
+        codes = []
+        for current, start in zip(currents, levels.starts):
+            window_start = start + SETTLE + 1.5 * nominal_period(current)
+            codes.append(code(spikes, window_start, window_start + WINDOW))
+        return codes
 
 
-def trim_search(part, currents=(125e-9, 500e-9, 875e-9)):
-    """Residual at both ends of the trim range, then the code nearest a zero residual."""
-    ends = {}
-    for trim in (0, 7):
-        periods = part.periods(Setting(trim=trim), list(currents))
-        ends[trim] = fit_trim(list(currents), periods)
-    first, last = ends[0].residual, ends[7].residual
-    if first == last:
-        raise SimulationError("trim has no effect on the residual")
-    estimate = 7 * first / (first - last)
-    chosen = int(min(7, max(0, round(estimate))))
-    if chosen in ends:
-        fit = ends[chosen]
-    else:
-        periods = part.periods(Setting(trim=chosen), list(currents))
-        fit = fit_trim(list(currents), periods)
-    return chosen, fit, ends
+def steady_codes(periods):
+    """Code of a steady input: a periodic train holds 20 us over its period, fraction included."""
+    return [WINDOW / period for period in periods]
 
 
-def report(name, value, unit=""):
+def pump_intervals(time, gate, threshold):
+    """High times of the pump's steering gate."""
+    rises = pulse_times(time, gate, threshold)
+    falls = pulse_times(time, -np.asarray(gate), -threshold)
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(widths) < 2:
+        raise SimulationError(f"{len(widths)} pump intervals in the run")
+    return np.array(widths)
+
+
+def settled_periods(spikes, levels, periods=FIT_PERIODS):
+    """Mean of the last pulse intervals within each level, after it has settled."""
+    result = []
+    for current, start, end in zip(levels.currents, levels.starts, levels.ends):
+        inside = spikes[(spikes > start + SETTLE) & (spikes <= end)]
+        if len(inside) < periods + 1:
+            raise SimulationError(f"{len(inside)} pulses settled at {current:.3g} A, {periods + 1} needed")
+        result.append(float(np.mean(np.diff(inside[-(periods + 1):]))))
+    return result
+
+
+def report(name, value):
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
 
+def nearest_gain(charge, offset, **known):
+    """Gain code of the search, or the largest membrane where none qualifies, which the gain_code row then fails."""
+    try:
+        return choose_gain(charge, offset, **known)
+    except ValueError as failure:
+        print(f"trim: {failure}, gain code 15 taken", file=sys.stderr)
+        return GAIN_CODES[-1]
+
+
+def nearest_pump(residual, step, measured_at=PUMP_NOMINAL):
+    """Pump code of the search, or the nearest end of the span, which the trim_code row then fails."""
+    try:
+        return choose_pump(residual, step, measured_at)
+    except ValueError as failure:
+        print(f"trim: {failure}, nearest end taken", file=sys.stderr)
+        return PUMP_CODES[-1] if residual > 0 else PUMP_CODES[0]
+
+
+def trim_search(part):
+    """Gain and pump codes from one fit at the nominal codes, confirmed by a second fit."""
+    first = part.fit(Setting())
+    step = pump_step(first["pump_interval"])
+    report("charge_untrimmed_fc", first["fit"].charge * 1e15)
+    report("residual_untrimmed_ns", first["fit"].residual * 1e9)
+    report("offset_untrimmed_na", first["fit"].offset * 1e9)
+    report("pump_interval_untrimmed_ns", first["pump_interval"] * 1e9)
+    gain = nearest_gain(first["fit"].charge, first["fit"].offset)
+    pump = nearest_pump(first["fit"].residual, step)
+    confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True)
+
+    # one revision where the drawn ratios or the pump steps missed
+    revised_gain = gain
+    if gain != GAIN_NOMINAL:
+        per_code = (confirm["fit"].charge - first["fit"].charge) / (gain - GAIN_NOMINAL)
+        if per_code > 0:
+            revised_gain = nearest_gain(first["fit"].charge, confirm["fit"].offset, per_code=per_code)
+    elif confirm["codes"][FULL_SCALE] > CEILING:
+        revised_gain = nearest_gain(confirm["fit"].charge, confirm["fit"].offset, measured_at=gain)
+    if pump != PUMP_NOMINAL:
+        measured = (first["fit"].residual - confirm["fit"].residual) / (pump - PUMP_NOMINAL)
+        # a step far from the estimate is read as noise of the two fits, not as the pump's
+        if 0.5 * step < measured < 2 * step:
+            step = measured
+    revised_pump = nearest_pump(confirm["fit"].residual, step, measured_at=pump)
+    if (revised_gain, revised_pump) != (gain, pump):
+        gain, pump = revised_gain, revised_pump
+        confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True)
+
+    report("gain_code", gain)
+    report("trim_code", pump)
+    report("charge_fc", confirm["fit"].charge * 1e15)
+    report("residual_ns", confirm["fit"].residual * 1e9)
+    report("residual_code0_ns", residual_at(confirm["fit"].residual, step, 0, pump) * 1e9)
+    report("residual_code7_ns", residual_at(confirm["fit"].residual, step, 7, pump) * 1e9)
+    report("offset_na", confirm["fit"].offset * 1e9)
+    report("pump_interval_ns", confirm["pump_interval"] * 1e9)
+    report("pump_step_ns", step * 1e9)
+    report("code_1u", confirm["codes"][FULL_SCALE])
+    return Codes(gain, pump), confirm
+
+
+def midpoint_error(low, middle, high):
+    """Code at the middle current less the mean of the codes at the two ends."""
+    return middle - (low + high) / 2
+
+
+def code_shift(reference, moved):
+    """Size of a code change, whichever way it goes."""
+    return abs(moved - reference)
+
+
 def midpoint(part):
-    trim, fit, ends = trim_search(part)
-    report("trim_code", trim)
-    report("residual_ns", fit.residual * 1e9)
-    report("residual_code0_ns", ends[0].residual * 1e9)
-    report("residual_code7_ns", ends[7].residual * 1e9)
-    report("offset_na", fit.offset * 1e9)
-    report("charge_fc", fit.charge * 1e15)
-    low, middle, high, full = part.codes(Setting(trim=trim), [125e-9, 500e-9, 875e-9, 1e-6])
-    error = middle - (low + high) / 2
+    _, confirm = trim_search(part)
+    low, middle, high = (confirm["codes"][current] for current in MIDPOINT_CURRENTS)
+    error = midpoint_error(low, middle, high)
     report("code_125n", low)
     report("code_500n", middle)
     report("code_875n", high)
-    report("code_1u", full)
     report("error_signed_lsb", error)
     report("error_lsb", abs(error))
 
 
 def supply(part):
-    trim, fit, _ = trim_search(part)
-    report("trim_code", trim)
-    report("residual_ns", fit.residual * 1e9)
-    low, = part.codes(Setting(trim=trim, vdd=1.08), [500e-9])
-    high, = part.codes(Setting(trim=trim, vdd=1.32), [500e-9])
+    codes, _ = trim_search(part)
+    low, = steady_codes(part.steady(Setting(trim=codes.pump, gain=codes.gain, vdd=1.08), [500e-9])[0])
+    high, = steady_codes(part.steady(Setting(trim=codes.pump, gain=codes.gain, vdd=1.32), [500e-9])[0])
     report("code_108", low)
     report("code_132", high)
-    report("code_shift_lsb", abs(high - low))
+    report("code_shift_lsb", code_shift(low, high))
 
 
 def ripple(part):
-    trim, fit, _ = trim_search(part)
-    report("trim_code", trim)
-    report("residual_ns", fit.residual * 1e9)
-    quiet, = part.codes(Setting(trim=trim), [500e-9])
-    noisy, = part.codes(Setting(trim=trim, ripple=0.05), [500e-9])
+    # the quiet code is the confirming fit's steady code at 500 nA; the ripple beats with the pulse
+    # train, so the rippled code is counted in a whole 20 us window
+    codes, confirm = trim_search(part)
+    quiet = confirm["codes"][500e-9]
+    noisy, = part.window_codes(Setting(trim=codes.pump, gain=codes.gain, ripple=0.05), [500e-9])
     report("code_quiet", quiet)
     report("code_ripple", noisy)
-    report("code_shift_lsb", abs(noisy - quiet))
+    report("code_shift_lsb", code_shift(quiet, noisy))
+
+
+def overrange(part):
+    """Shortest spike spacing at 20 uA, then the code of the first whole window back at 500 nA."""
+    codes, _ = trim_search(part)
+    quiet = SETTLE + 1.5 * nominal_period(500e-9)
+    levels = Levels.plan([500e-9, 20e-6, 500e-9], [2e-6, 2e-6, quiet + WINDOW + 2.5 * nominal_period(500e-9)])
+    spikes, _ = part.transient(Setting(trim=codes.pump, gain=codes.gain), levels)
+    burst = spikes[(spikes > levels.starts[1] + EDGE) & (spikes < levels.ends[1])]
+    if len(burst) < 2:
+        raise SimulationError(f"{len(burst)} pulses at 20 uA")
+    start = levels.starts[2] + quiet
+    report("pulses_20u", len(burst))
+    report("spacing_min_ns", float(np.min(np.diff(burst))) * 1e9)
+    report("code_500n_after", code(spikes, start, start + WINDOW))
+
+
+def drift(part):
+    """1 uA code of a part trimmed at its corner, run at 0 and 70 C with the same codes."""
+    codes, _ = trim_search(part)
+    for temp in (0, 70):
+        (period,), _ = part.steady(Setting(trim=codes.pump, gain=codes.gain, temp=temp), [FULL_SCALE])
+        report(f"code_1u_{temp}c", WINDOW / period)
 
 
 def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
@@ -233,6 +381,19 @@ def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
         raise ValueError("pulse interval has not settled by the end of the run")
     settled_at = times[outside[-1] + 1] if len(outside) else times[0]
     return max(0.0, settled_at - reached), final
+
+
+def high_and_low_times(time, voltage, threshold):
+    """Shortest high and shortest low time of a pulse train, between whole pulses."""
+    rises = pulse_times(time, voltage, threshold)
+    falls = pulse_times(time, -np.asarray(voltage), -threshold)
+    if len(rises) < 2 or len(falls) < 2:
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling edges, two of each needed")
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    lows = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    if not highs or not lows:
+        raise ValueError("no whole high or low time in the run")
+    return min(highs), min(lows)
 
 
 def post_startup(folder):
@@ -271,47 +432,58 @@ def post_convert(folder, latency=2, cycles=20):
             raise ValueError(f"window {index} starts before the first clock edge")
         start, stop = edges[first], edges[last]
         report(f"code_window{index}", latched)
-        report(f"pulses_window{index}", int(np.count_nonzero((spikes > start) & (spikes <= stop))))
+        report(f"pulses_window{index}", pulses_between(spikes, start, stop))
         report(f"code_fraction_window{index}", code(spikes, start, stop))
+    high, low = high_and_low_times(time, spike, vdd / 2)
+    report("spike_high_ns", high * 1e9)
+    report("spike_low_ns", low * 1e9)
     report("code_500n", latched)
     report("windows", len(strobes))
 
 
-def bench_deck(part, name, netlist=None):
-    """Text of one of the project's decks with signoff's header and cells included after its title."""
-    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    cells = part.netlist if netlist is None else netlist
-    return f"{title}\n.include {part.header}\n.include {cells}\n{body}".replace("$ROOT", str(ROOT))
-
-
-def run_bench_deck(part, name):
-    """One of the project's decks, then its measurement."""
-    output = run_ngspice(part.folder, bench_deck(part, name), name)
+def run_bench_deck(part, name, setting=None):
+    """One of the project's core decks, then its measurement."""
+    text = bench_deck(part, name) if setting is None else part.deck(name, setting, {})
+    output = run_ngspice(part.folder, text, name)
     for line in output.splitlines():
         if FIGURE.match(line):
             print(line.strip())
     POSTS[name](part.folder)
 
 
+def convert(part):
+    codes, _ = trim_search(part)
+    run_bench_deck(part, "convert", Setting(trim=codes.pump, gain=codes.gain))
+
+
 POSTS = {"startup": post_startup, "power": post_power, "convert": post_convert}
 
 
+def report_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
 def main(argv=None):
-    benches = {"midpoint": midpoint, "supply": supply, "ripple": ripple}
+    benches = {"midpoint": midpoint, "supply": supply, "ripple": ripple, "convert": convert,
+               "overrange": overrange, "drift": drift}
     parser = argparse.ArgumentParser(prog="python3 -m dabra.converter")
     parser.add_argument("bench", choices=sorted(benches) + ["deck"])
     parser.add_argument("deck", nargs="?", choices=sorted(POSTS))
     arguments = parser.parse_args(argv)
     try:
+        part = Part.from_environment()
         if arguments.bench == "deck":
             if not arguments.deck:
                 raise SimulationError("deck needs a bench name")
-            run_bench_deck(Part.from_environment(), arguments.deck)
+            run_bench_deck(part, arguments.deck)
         else:
-            benches[arguments.bench](Part.from_environment())
+            benches[arguments.bench](part)
     except (SimulationError, ValueError, OSError) as failure:
         print(f"{arguments.bench}: {failure}", file=sys.stderr)
         return 1
+    finally:
+        report_cpu()
     return 0
 
 

@@ -1,6 +1,6 @@
 import sys
 
-from dabra.converter import FIGURE, Part, SimulationError, bench_deck, run_ngspice
+from dabra.converter import FIGURE, Part, SimulationError, bench_deck, report_cpu, run_ngspice
 
 PROBE = "vloopprobe"
 
@@ -41,6 +41,8 @@ def main():
     except (SimulationError, OSError) as failure:
         print(f"stability: {failure}", file=sys.stderr)
         return 1
+    finally:
+        report_cpu()
     print("\n".join(figures))
     return 0
 

@@ -3,11 +3,32 @@ from typing import NamedTuple
 
 import numpy as np
 
+GAIN_CODES = range(16)
+PUMP_CODES = range(8)
+GAIN_NOMINAL = 8
+PUMP_NOMINAL = 4
+FULL_SCALE = 1e-6
+WINDOW = 20e-6
+CEILING = 236
+
+# membrane in fF: what stays at gain code 0 (drawn fixed part, device and wire loads) and one gain unit
+MEMBRANE_BASE_FF = 135.0
+MEMBRANE_UNIT_FF = 9.5
+
+# pump copies and common-gate fingers
+PUMP_BASE = 7
+COMMON_GATE = 50
+
 
 class TrimFit(NamedTuple):
     charge: float
     residual: float
     offset: float
+
+
+class Codes(NamedTuple):
+    gain: int
+    pump: int
 
 
 def fit_trim(currents, periods):
@@ -47,15 +68,58 @@ def fit_trim(currents, periods):
     )
 
 
-def best_code(values):
-    """Trim code whose value (lost time or midpoint error) is smallest in magnitude.
+def full_scale_code(charge, offset=0.0, residual=0.0, current=FULL_SCALE, window=WINDOW):
+    """Raw code of a steady input from the period law T = (Q + I t_res) / (I - I_os)."""
+    if current <= offset:
+        raise ValueError(f"input {current:.3g} A is not above the offset {offset:.3g} A")
+    period = (charge + current * residual) / (current - offset)
+    if period <= 0:
+        raise ValueError(f"the period law gives {period:.3g} s at {current:.3g} A")
+    return window / period
 
-    values is a mapping from code to value, or a sequence indexed by code. A tie goes to the lower code.
+
+def membrane(code, base=MEMBRANE_BASE_FF, unit=MEMBRANE_UNIT_FF):
+    """Total membrane capacitance (fF) at a gain code, from the drawn units."""
+    if code not in GAIN_CODES:
+        raise ValueError(f"gain code {code} is outside 0 to 15")
+    return base + code * unit
+
+
+def choose_gain(charge, offset, measured_at=GAIN_NOMINAL, per_code=None, ceiling=CEILING,
+                base=MEMBRANE_BASE_FF, unit=MEMBRANE_UNIT_FF):
+    """Lowest membrane (highest gain) whose 1 uA code stays at or below the ceiling.
+
+    charge was fitted at gain code measured_at. per_code is the charge that one gain unit adds;
+    without it the drawn membrane ratios scale the charge.
     """
-    items = sorted(values.items()) if hasattr(values, "items") else list(enumerate(values))
-    if not items:
-        raise ValueError("no trim codes given")
-    for trim, value in items:
-        if not math.isfinite(value):
-            raise ValueError(f"trim code {trim} has no finite value ({value})")
-    return min(items, key=lambda item: (abs(item[1]), item[0]))[0]
+    for code in GAIN_CODES:
+        if per_code is None:
+            scaled = charge * membrane(code, base, unit) / membrane(measured_at, base, unit)
+        else:
+            scaled = charge + (code - measured_at) * per_code
+        if scaled > 0 and full_scale_code(scaled, offset) <= ceiling:
+            return code
+    raise ValueError(f"no gain code keeps the 1 uA code at or below {ceiling}")
+
+
+def pump_step(interval):
+    """tau_p added by one unit copy: T_p over the common-gate fingers."""
+    if not interval > 0:
+        raise ValueError(f"pump interval {interval} is not positive")
+    return interval / COMMON_GATE
+
+
+def residual_at(residual, step, code, measured_at=PUMP_NOMINAL):
+    """Residual lost time at another pump code, from one fitted at measured_at."""
+    return residual - (code - measured_at) * step
+
+
+def choose_pump(residual, step, measured_at=PUMP_NOMINAL):
+    """Pump code nearest a zero residual; fails outside the trim span."""
+    if not math.isfinite(residual) or not step > 0:
+        raise ValueError(f"residual {residual} or step {step} is not usable")
+    code = measured_at + round(residual / step)
+    if code not in PUMP_CODES:
+        raise ValueError(f"a zero residual needs pump code {code}, outside 0 to 7 "
+                         f"(residual {residual * 1e9:.3g} ns at code {measured_at})")
+    return code

@@ -117,3 +117,103 @@ The plan was read against the specification before design work started, and agai
      - minor
      - Dump node near the membrane's mean voltage. The pump bench reports charge per pump interval on a real membrane ramp.
      - pump bench. The model_agreement row is not built yet.
+   * - R22
+     - The detection delay of the first cell follows the membrane slope, because the threshold device's excess current charges the detector node. Its fitted lost time was about 12 ns at tt, 18 ns at slow and 10 ns at fast, above the pump's span, and midpoint missed at tt, at slow and in the mismatch run.
+     - serious
+     - A trip that regenerates through the membrane, with a lost time of 5 to 8 ns that changes by 1 ns or less between 125 and 875 nA.
+     - neuron bench (delay and lost time on the waveform at 125, 500 and 875 nA), neuron_lost_change row, midpoint rows
+   * - R23
+     - Input charge per pulse spreads from 57 fC at fast to 104 fC at slow, so a fast part reads 255 from about 0.75 uA and a slow part stops near 178.
+     - serious
+     - A 4-bit gain code switches binary membrane units. After trim the raw code at 1 uA lies between 220 and 236.
+     - full_scale and full_scale_mismatch rows on the code at 1 uA printed by the midpoint bench
+   * - R24
+     - spike is high for 0.25 to 0.70 ns, shorter than the kit's flip-flop needs at a slow edge.
+     - serious
+     - High and low times of 2 ns or more into the kit's buffer that takes spike into dabra_ctrl.
+     - spike_high and spike_low rows, printed by convert at every corner. The flow's pulse-width check is not built yet.
+   * - R25
+     - The pump's 1-finger bit lowered tau_p, its span was 3.4 to 5.6 ns at tt against about 12 ns of lost time, and at fast tau_p went negative at 125 nA.
+     - serious
+     - Every unselected copy feeds the dump, the steering switches carry dummies, T_p is about 32 ns and tau_p steps by about 0.64 ns.
+     - pump bench (pump_step, pump_ratio rows), trim_code rows
+   * - R26
+     - One membrane crossing in 48 gave no spike at slow, and at tt at 0 C.
+     - serious
+     - Exactly one spike per crossing at every corner and at both ends of the temperature range.
+     - neuron_pulses_per_crossing row at every corner. The crossing runs at 0 and 70 C are listed in signoff/pending until they are made.
+   * - R27
+     - startup and the 20 uA over-range run stopped at fast with "timestep too small" at every step limit, and the convert deck twice stopped with "time reversal in Icarus Shim VPI".
+     - serious
+     - The causes are found in the circuit. No deck is retried after a simulator failure, and a failure voids the run.
+     - startup row at fast, convert at every corner, over-range run
+   * - R28
+     - CI took 207 CPU minutes, about 104 minutes on a 2-core machine before the model, the flow and the drawn cells are added.
+     - serious (budget)
+     - 150 CPU minutes for the whole of CI. Each bench prints its CPU time and .ci/run prints the total.
+     - CI log
+   * - R29
+     - The threshold falls from 409 mV at 0 C to 371 mV at 70 C at typical, so a part trimmed at 27 C gains about 7% at 70 C.
+     - medium
+     - The gain code keeps the 1 uA code at or below 236.
+     - full_scale rows. The run of a part trimmed at 27 C and held at 0 and 70 C is listed in signoff/pending until it is made.
+   * - R30
+     - With the middle gain code sized for code 255 at typical, a fast part reads about 275 at 1 uA even at the largest membrane.
+     - serious
+     - The middle code is sized for about 88 fC at typical, the codes span a capacitance ratio of 2 or more, and the search fails when no code qualifies.
+     - gain_code rows (a code at 0 or 15 is a miss), full_scale rows
+   * - R31
+     - Copies whose trim bit is clear fed mem, so the pump code moved the gain by up to 5.7%.
+     - serious
+     - Every unselected copy feeds the dump, so the pump code moves only tau_p. The 1 uA code is taken after both codes are set.
+     - code at 1 uA printed by the midpoint bench after both codes are set, full_scale rows
+   * - R32
+     - The first pump moved about 0.33 fC per steered copy per pulse, which reads as 2.6 ns of tau_p at 125 nA and 0.37 ns at 875 nA.
+     - serious
+     - Dummies on the steering switches. The pump bench separates the charge proportional to the input from the constant part.
+     - pump bench (charge_const_fc, pump_ratio row). The model's agreement at 125 and 875 nA is not built yet.
+   * - R33
+     - A 2 ns spike and its hold make the lost time 5 ns or more, while a pump interval of about 19 ns at fast gave tau_p(7) of 5.35 ns, with no step to spare.
+     - serious
+     - T_p of about 32 ns, so the lost time sits mid-span.
+     - neuron bench at fast, trim_code rows
+   * - R34
+     - A gain step that adds a window or a second search to each of the 13 parts costs 233 to 272 CPU minutes.
+     - serious (budget)
+     - One fit at the middle codes gives both codes from the drawn unit ratios and the measured T_p, and a second fit confirms them. Each fit is one stepped transient of a few settled periods per current.
+     - CI log with the CPU time of each bench
+
+Second review
+-------------
+
+A second reading of the plan against the specification found four more cases. None was simulated by the reader. Each was then checked on the design as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a gain of 1.4 a fast part reads 255 from about 0.7 uA, and no row sees the lost top of the range.
+     - serious
+     - The switchable membrane is brought forward as the gain trim (R23, R30), and the full scale is held between 220 and 236 on the raw code.
+     - full_scale and full_scale_mismatch rows. The model's INL, which must count an input below 1 uA that reads 255 as an error, is not built yet.
+   * - S2
+     - Nothing holds spike to a width that clocks the counter, because Icarus counts an edge of any width.
+     - serious
+     - Minimum high and low times of 2 ns into the kit's buffer (R24).
+     - spike_high and spike_low rows at every corner. The flow's pulse-width check with the measured high time is not built yet.
+   * - S3
+     - A signed error meets an upper limit whatever its size when it is negative.
+     - serious
+     - Midpoint, supply and ripple figures are absolute values, so the worst sample is the largest in size. Their measurement code is tested with errors of both signs.
+     - tests of midpoint_error and code_shift. The model's agreement figure is not built yet and must be absolute too.
+   * - S4
+     - Rows that the specification wants on the extracted core are judged only on the schematic, and no configuration asks for DRC or LVS.
+     - serious
+     - Each drawn cell gets a configuration of kind analog with a row on that cell, and its layout key in signoff/dabra.toml so that every row is simulated on the extracted cells.
+     - not built yet, listed in signoff/pending

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from dabra.converter import SimulationError, settle_time
+from dabra.converter import (Levels, SimulationError, code_shift, high_and_low_times, midpoint_error, pump_intervals,
+                             set_params, settle_time, settled_periods)
 from dabra.loop import insert_probe
 
 
@@ -88,3 +89,102 @@ def test_probe_needs_exactly_one_booster():
 def test_probe_refuses_a_gate_elsewhere():
     with pytest.raises(SimulationError):
         insert_probe(NETLIST.replace("xbo vg pd vssa", "xbo vg vg vssa"))
+
+
+# deck parameters
+
+DECK = """title
+.param iin1=500n iin2=500n end1=20u tstop=21u
+.param trim=4 gain=8
+r1 a b {iin1}
+"""
+
+
+def test_set_params_replaces_only_the_named_values():
+    text = set_params(DECK, {"iin1": 125e-9, "gain": 11})
+    assert ".param iin1=1.25e-07 iin2=500n end1=20u tstop=21u" in text
+    assert ".param trim=4 gain=11" in text
+    assert "r1 a b {iin1}" in text
+
+
+def test_set_params_refuses_a_name_that_no_param_line_holds():
+    with pytest.raises(SimulationError):
+        set_params(DECK, {"ripple": 0.05})
+    with pytest.raises(SimulationError):
+        set_params(DECK.replace(".param trim=4 gain=8", "* trim=4 gain=8"), {"gain": 8})
+
+
+def test_levels_follow_each_other_with_their_edges_inside():
+    levels = Levels.plan([125e-9, 500e-9, 875e-9], [5e-6, 2e-6, 1e-6])
+    assert levels.starts == pytest.approx([100e-9, 5.1e-6, 7.1e-6])
+    assert levels.ends == pytest.approx([5.1e-6, 7.1e-6, 8.1e-6])
+    values = levels.params()
+    assert values["iin1"] == 125e-9 and values["iin3"] == 875e-9 and values["iin4"] == 875e-9
+    assert values["end1"] == pytest.approx(5.0e-6)
+    assert values["end2"] == pytest.approx(7.0e-6)
+    assert values["end3"] > values["tstop"] == pytest.approx(8.1e-6)
+
+
+def test_levels_refuse_more_than_the_deck_holds():
+    with pytest.raises(SimulationError):
+        Levels.plan([1e-7] * 5, [1e-6] * 5).params()
+
+
+# settled periods and widths
+
+def test_settled_periods_take_the_last_intervals_of_each_level():
+    levels = Levels.plan([125e-9, 500e-9], [6e-6, 3e-6])
+    first = 0.1e-6 + np.arange(0, 5.9e-6, 0.6e-6)
+    second = 6.15e-6 + np.arange(0, 2.9e-6, 0.2e-6)
+    periods = settled_periods(np.concatenate([first, second]), levels)
+    assert periods == pytest.approx([0.6e-6, 0.2e-6])
+
+
+def test_settled_periods_fail_on_too_few_pulses():
+    levels = Levels.plan([125e-9], [3e-6])
+    with pytest.raises(SimulationError):
+        settled_periods(0.1e-6 + np.arange(0, 2.9e-6, 0.6e-6), levels)
+
+
+def square(high, low, count=6, step=0.01e-9):
+    time = np.arange(0, count * (high + low), step)
+    phase = np.mod(time, high + low)
+    return time, np.where((phase > 1e-9) & (phase < 1e-9 + high), 1.2, 0.0)
+
+
+def test_high_and_low_times_are_not_swapped():
+    time, voltage = square(2.5e-9, 60e-9)
+    high, low = high_and_low_times(time, voltage, 0.6)
+    assert high == pytest.approx(2.5e-9, abs=0.02e-9)
+    assert low == pytest.approx(60e-9, abs=0.02e-9)
+    time, voltage = square(60e-9, 2.5e-9)
+    high, low = high_and_low_times(time, voltage, 0.6)
+    assert high == pytest.approx(60e-9, abs=0.02e-9)
+    assert low == pytest.approx(2.5e-9, abs=0.02e-9)
+
+
+def test_high_and_low_times_need_whole_pulses():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        high_and_low_times(time, np.where(time > 5e-9, 1.2, 0.0), 0.6)
+
+
+def test_pump_intervals_measure_each_high_time():
+    time, voltage = square(32e-9, 50e-9)
+    assert pump_intervals(time, voltage, 0.6) == pytest.approx([32e-9] * 6, abs=0.02e-9)
+    with pytest.raises(SimulationError):
+        pump_intervals(time, np.zeros_like(time), 0.6)
+
+
+# midpoint error
+
+@pytest.mark.parametrize("low, middle, high, expected", [
+    (30.0, 116.0, 200.0, 1.0), (30.0, 114.0, 200.0, -1.0), (200.0, 116.0, 30.0, 1.0), (30.0, 115.0, 200.0, 0.0),
+])
+def test_midpoint_error_keeps_its_sign(low, middle, high, expected):
+    assert midpoint_error(low, middle, high) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("reference, moved", [(115.2, 115.9), (115.9, 115.2)])
+def test_code_shift_has_no_sign(reference, moved):
+    assert code_shift(reference, moved) == pytest.approx(0.7)

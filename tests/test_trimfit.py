@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from dabra.trimfit import best_code, fit_trim
+from dabra.trimfit import (choose_gain, choose_pump, full_scale_code, membrane, pump_step,
+                           residual_at, fit_trim)
 
 CURRENTS = [125e-9, 500e-9, 875e-9]
 
@@ -60,33 +61,91 @@ def test_fit_rejects_bad_points(currents, values):
         fit_trim(currents, values)
 
 
-# code choice
+# full scale
 
-@pytest.mark.parametrize("values, expected", [
-    ([0.3e-9, -0.1e-9, 0.2e-9], 1),
-    ([0.2e-9, -0.1e-9, 0.3e-9], 1),
-    ([-0.5e-9, 0.4e-9], 1),
-    ([0.4e-9, -0.5e-9], 0),
-    ([1.2, 0.7, 0.2, -0.3, -0.8], 2),
-    ([-0.8, -0.3, 0.2, 0.7, 1.2], 2),
+def test_full_scale_code_from_the_period_law():
+    # 88 fC per pulse at 1 uA is a period of 88 ns, so 20 us holds 227.27 of them
+    assert full_scale_code(88e-15) == pytest.approx(227.2727, rel=1e-6)
+    assert full_scale_code(88e-15, residual=1e-9) == pytest.approx(20e-6 / 89e-9, rel=1e-9)
+    assert full_scale_code(88e-15, offset=10e-9) == pytest.approx(20e-6 * 0.99e-6 / 88e-15, rel=1e-9)
+
+
+def test_full_scale_code_rejects_an_input_below_the_offset():
+    with pytest.raises(ValueError):
+        full_scale_code(88e-15, offset=2e-6)
+
+
+# gain code
+
+def test_gain_code_is_the_highest_gain_under_the_ceiling():
+    # 70 fC at code 8 scales with the drawn membrane, so find the first code whose 1 uA code is 236 or less
+    charge = 70e-15
+    chosen = choose_gain(charge, 0.0)
+    scaled = [charge * membrane(code) / membrane(8) for code in range(16)]
+    assert scaled[0] < scaled[15]
+    assert full_scale_code(scaled[chosen]) <= 236
+    assert chosen == 0 or full_scale_code(scaled[chosen - 1]) > 236
+
+
+# 84.75 fC is the least charge with a 1 uA code of 236 or less; the membrane is 150 + 12 g fF
+@pytest.mark.parametrize("charge, expected", [(95e-15, 6), (110e-15, 4), (140e-15, 0), (80e-15, 10), (70e-15, 13)])
+def test_gain_code_against_the_drawn_membrane(charge, expected):
+    assert choose_gain(charge, 0.0, base=150.0, unit=12.0) == expected
+
+
+def test_an_offset_current_lowers_the_full_scale_code():
+    assert full_scale_code(84.6e-15) > 236
+    assert full_scale_code(84.6e-15, offset=5e-9) < 236
+    assert choose_gain(80e-15, 20e-9, base=150.0, unit=12.0) == 9
+    assert choose_gain(80e-15, 0.0, base=150.0, unit=12.0) == 10
+
+
+def test_gain_code_from_a_measured_charge_per_code():
+    # 80 fC at code 8 and 4 fC per code: code 9 gives 84 fC, a 1 uA code of 238.1, code 10 gives 88 fC, 227.3
+    assert choose_gain(80e-15, 0.0, per_code=4e-15) == 10
+    # a ceiling of 230 needs 86.96 fC: code 13 with 4 fC per code from 70 fC, code 12 with 5 fC
+    assert choose_gain(70e-15, 0.0, per_code=4e-15, ceiling=230) == 13
+    assert choose_gain(70e-15, 0.0, per_code=5e-15, ceiling=230) == 12
+
+
+def test_gain_code_fails_when_none_qualifies():
+    with pytest.raises(ValueError):
+        choose_gain(20e-15, 0.0)
+
+
+def test_membrane_refuses_a_code_outside_the_span():
+    with pytest.raises(ValueError):
+        membrane(16)
+    with pytest.raises(ValueError):
+        membrane(-1)
+
+
+# pump code
+
+def test_pump_step_is_the_interval_over_fifty_fingers():
+    assert pump_step(32e-9) == pytest.approx(0.64e-9)
+    assert pump_step(42e-9) == pytest.approx(0.84e-9)
+    with pytest.raises(ValueError):
+        pump_step(0.0)
+
+
+@pytest.mark.parametrize("residual, expected", [
+    (0.0, 4), (0.3e-9, 4), (0.35e-9, 5), (-0.35e-9, 3), (1.9e-9, 7), (-2.5e-9, 0),
 ])
-def test_best_code_from_a_sequence(values, expected):
-    assert best_code(values) == expected
+def test_pump_code_nearest_zero_residual(residual, expected):
+    assert choose_pump(residual, 0.64e-9) == expected
 
 
-def test_best_code_from_an_unordered_mapping():
-    assert best_code({4: 0.05, 0: -0.5, 7: -0.02, 2: 0.3}) == 7
-    assert best_code({7: -0.02, 2: 0.3, 4: 0.05, 0: -0.5}) == 7
-
-
-def test_tie_goes_to_the_lower_code():
-    assert best_code({2: 0.1, 5: -0.1}) == 2
-    assert best_code({5: -0.1, 2: 0.1}) == 2
-    assert best_code([0.3, -0.1, 0.1]) == 1
-
-
-def test_best_code_rejects_empty_and_unknown_values():
+def test_pump_code_fails_outside_the_span():
     with pytest.raises(ValueError):
-        best_code([])
+        choose_pump(2.3e-9, 0.64e-9)
     with pytest.raises(ValueError):
-        best_code({0: 0.1, 1: math.nan})
+        choose_pump(-2.9e-9, 0.64e-9)
+    with pytest.raises(ValueError):
+        choose_pump(math.nan, 0.64e-9)
+
+
+def test_residual_moves_against_the_pump_code():
+    assert residual_at(1e-9, 0.64e-9, 0) == pytest.approx(1e-9 + 4 * 0.64e-9)
+    assert residual_at(1e-9, 0.64e-9, 7) == pytest.approx(1e-9 - 3 * 0.64e-9)
+    assert residual_at(0.2e-9, 0.5e-9, 2, measured_at=3) == pytest.approx(0.7e-9)

@@ -5,9 +5,8 @@ ireference vdda iref {iref}
 rreference vdda iref 1g
 creference vdda iref 1p
 
-* photodiode
+* photodiode, its current source is the bench's own
 xphotodiode vssa pd dantenna w=73u l=73u
-iphoto pd vssa pwl(0 0 {tstep} 0 {tstep+100n} {iin})
 
 * trim pins
 vtrim0 trim0s 0 {vdd*(trim-2*floor(trim/2))}
@@ -17,8 +16,22 @@ rtrim0 trim0s trim0 1k
 rtrim1 trim1s trim1 1k
 rtrim2 trim2s trim2 1k
 
+* gain pins
+vgain0 gain0s 0 {vdd*(gain-2*floor(gain/2))}
+vgain1 gain1s 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
+vgain2 gain2s 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
+vgain3 gain3s 0 {vdd*floor(gain/8)}
+rgain0 gain0s gain0 1k
+rgain1 gain1s gain1 1k
+rgain2 gain2s gain2 1k
+rgain3 gain3s gain3 1k
+
 .include cells/dabra_core.spice
-xcore pd spike iref trim0 trim1 trim2 vdda vssa dabra_core
+xcore pd spike iref trim0 trim1 trim2 gain0 gain1 gain2 gain3 vdda vssa dabra_core
+
+* first gate of dabra_ctrl on spike, on the digital supply
+vdigital vddd 0 {vddd}
+xspikebuffer spike_clock spike vddd vssa sg13g2_buf_4
 
 * idle state for the operating point
 * the spike and reset loop has an unstable equilibrium that the solver finds first, so the idle
