@@ -11,7 +11,7 @@ iphoto pd vssa pwl(0 0 {tstep} 0 {tstep+100n} {iin})
 .save v(spike) v(vdda)
 
 .control
-tran 1n 25u 0 10n
+tran 1n 22u 0 10n
 wrdata spike.txt v(spike) v(vdda)
 .endc
 .end

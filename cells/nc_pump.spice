@@ -40,8 +40,8 @@ xmc vloc vssa cap_cmim w=5u l=5u
 
 * ramp, preset to vdda by rst
 * the starving current is steered, never cut, so its drain and vloc stay put
-* 3.3 times the diode, about 41 nA, sets T_p near 47 ns
-xrsc rn vloc vssa vssa sg13_lv_nmos w=1.64u l=4u
+* 3.6 times the diode, about 45 nA, sets T_p near 47 ns
+xrsc rn vloc vssa vssa sg13_lv_nmos w=1.8u l=4u
 xrsa ramp run rn vssa sg13_lv_nmos w=0.15u l=0.13u
 xrsb vdda dumpb rn vssa sg13_lv_nmos w=0.15u l=0.13u
 xrcl ramp rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
@@ -65,10 +65,10 @@ xsfb sfb senseb vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xsfe sense rst sfb vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * wire loads
-* the trip's feedback loop closes through sense and senseb; with 1 fF on each the core decks
-* still stopped with timestep too small at the trip at slow
-csense sense vssa 2f
-csenseb senseb vssa 2f
+* the trip's feedback loop closes through sense and senseb; with 1 or 2 fF on each the core
+* decks still stopped with timestep too small at the trip at slow
+csense sense vssa 5f
+csenseb senseb vssa 5f
 
 * dumpb = nand(rstb, senseb), low while the pump runs
 xnp1 dumpb rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u

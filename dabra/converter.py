@@ -265,7 +265,8 @@ def trim_search(part):
     pump = nearest_pump(first["fit"].residual, step)
     confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True)
 
-    # one revision where the drawn ratios or the pump steps missed
+    # one revision where the drawn membrane ratios missed the full scale; the pump code stays,
+    # because a residual from two fits moves by about a step from noise alone
     revised_gain = gain
     if gain != GAIN_NOMINAL:
         per_code = (confirm["fit"].charge - first["fit"].charge) / (gain - GAIN_NOMINAL)
@@ -273,14 +274,8 @@ def trim_search(part):
             revised_gain = nearest_gain(first["fit"].charge, confirm["fit"].offset, per_code=per_code)
     elif confirm["codes"][FULL_SCALE] > CEILING:
         revised_gain = nearest_gain(confirm["fit"].charge, confirm["fit"].offset, measured_at=gain)
-    if pump != PUMP_NOMINAL:
-        measured = (first["fit"].residual - confirm["fit"].residual) / (pump - PUMP_NOMINAL)
-        # a step far from the estimate is read as noise of the two fits, not as the pump's
-        if 0.5 * step < measured < 2 * step:
-            step = measured
-    revised_pump = nearest_pump(confirm["fit"].residual, step, measured_at=pump)
-    if (revised_gain, revised_pump) != (gain, pump):
-        gain, pump = revised_gain, revised_pump
+    if revised_gain != gain:
+        gain = revised_gain
         confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True)
 
     report("gain_code", gain)
