@@ -220,10 +220,13 @@ def pump_intervals(time, gate, threshold):
 
 
 def settled_periods(spikes, levels, periods=FIT_PERIODS):
-    """Mean of the last pulse intervals within each level, after it has settled."""
+    """Mean of the last pulse intervals within each level, after it has settled.
+
+    The next level's edge starts EDGE before the end of a level, so pulses after it are left out.
+    """
     result = []
     for current, start, end in zip(levels.currents, levels.starts, levels.ends):
-        inside = spikes[(spikes > start + SETTLE) & (spikes <= end)]
+        inside = spikes[(spikes > start + SETTLE) & (spikes <= end - EDGE)]
         if len(inside) < periods + 1:
             raise SimulationError(f"{len(inside)} pulses settled at {current:.3g} A, {periods + 1} needed")
         result.append(float(np.mean(np.diff(inside[-(periods + 1):]))))

@@ -188,3 +188,10 @@ def test_midpoint_error_keeps_its_sign(low, middle, high, expected):
 @pytest.mark.parametrize("reference, moved", [(115.2, 115.9), (115.9, 115.2)])
 def test_code_shift_has_no_sign(reference, moved):
     assert code_shift(reference, moved) == pytest.approx(0.7)
+
+
+def test_settled_periods_leave_out_the_next_levels_edge():
+    # the next level's edge begins 100 ns before this level ends and shortens the last interval
+    levels = Levels.plan([500e-9, 875e-9], [3e-6, 2e-6])
+    spikes = np.concatenate([0.1e-6 + np.arange(0, 3.0e-6, 0.2e-6)[:-1], [3.02e-6], 3.1e-6 + np.arange(0.1e-6, 2e-6, 0.1e-6)])
+    assert settled_periods(spikes, levels)[0] == pytest.approx(0.2e-6)
