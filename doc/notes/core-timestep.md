@@ -1,11 +1,18 @@
 # Timestep too small in core transients
 
-Long core transients stopped with "timestep too small", with the photodiode's area diode named as the troubled device. The first cut retried each deck with a 0.25 ns and then a 0.1 ns step limit, which cost three to five times the CPU of a clean run and still failed for start-up at fast.
+Long core transients stop with "timestep too small", with the photodiode's area diode named as the troubled device. The first cut retried each deck with a 0.25 ns and then a 0.1 ns step limit, which cost three to five times the CPU of a clean run and still failed for start-up at fast. No deck is retried now, and a stop voids the run.
 
-Every stop of the second design fell at the start of a regeneration: the neuron's detector (det, sense and snk moving by 0.2 V within one step), the pump's trip (sense and senseb) or the neuron's width-end sensing (wend). The step before each stop was at the 1 ns limit, and the nodes of those loops carried only device capacitance. The photodiode is only the last device that failed its convergence test. A 4.9 pF capacitor in its place moved the stop to another trip (4.69 us instead of 8.85 us in the same deck) and did not remove it.
+Every stop of the second design fell at the start of a regeneration: the neuron's detector (det, sense and snk moving by 0.2 V within one step), the pump's trip (sense and senseb) or the neuron's width-end sensing (wend). The photodiode is only the last device that failed its convergence test. A 4.9 pF capacitor in its place moved the stop to another trip (4.69 us instead of 8.85 us in the same deck) and did not remove it, and ideal resistors in place of the rppd devices moved it too (8.24 us).
 
-Fix: each node of a regenerative loop in the neuron carries 2 fF of estimated wiring, and the pump's trip nodes 1 fF. The fit deck of the midpoint bench at tt, with the drawn membrane, then ran 13 us with Gear integration and a 1 ns step limit (22008 points, 75 s of CPU). With a 3 ns limit the same deck still stopped at 10.96 us, so the core decks keep the 1 ns limit, and Gear, because the trapezoidal method stopped in decks that Gear finished. No deck is retried, and a stop voids the run.
+Runs on copies of the failing fit decks, each 11 to 13 us long:
 
-# CPU time
+| Change | tt | slow | fast |
+|---|---|---|---|
+| Gear, 1 ns step limit, default tolerances | stops | stops | stops |
+| trtol=1 | passes, twice the CPU | | stops with a 2 ns limit |
+| chgtol=1e-16, 10 ns limit | passes | passes one deck, stops another | passes |
+| abstol=1e-13, chgtol=1e-16, 10 ns limit | passes | passes with the earlier pump, stops with the present one at 3.27 us | passes |
+| abstol=1e-14, chgtol=1e-18, 10 ns limit | passes, 14.5 s of CPU per us | passes, 12 s per us | passes, 16 s per us |
+| 5 fF on the neuron's loop nodes | passes | passes | stops at wend |
 
-The whole sign-off run of the first cut took 186 CPU minutes. The midpoint bench cost most, because the trim search ran two fits at pump codes 0 and 7 and four 20 us windows for each of the 13 parts, and retries after timestep failures added to that. The trim now takes one fit at the nominal codes and one confirming fit at the chosen codes, each a stepped transient of a few settled periods per current, and the midpoint codes are taken from the confirming fit. The core decks cost about 6 s of CPU for each microsecond at tt.
+The default charge tolerance (chgtol, 10 fC) is larger than the charge on most nodes of these cells (a few fF swinging 1 V), so the truncation-error control lets 1 ns steps run into a trip. A tighter chgtol makes the step shrink before the regeneration, and the core decks now run Gear with abstol=1e-13 and chgtol=1e-16 and a 10 ns limit, at about 10 s of CPU per microsecond. The pump's trip nodes carry 5 fF and the neuron's loop nodes 1 fF of estimated wiring. The tightest setting passed every deck that was tried but costs about 1.5 times as much, which the CI budget of 150 CPU minutes does not allow. The core decks at slow still stop at the pump's trip, so the rows that they feed are not measured at slow and are listed in signoff/pending. The cause inside the regeneration (why the solver fails at every smaller step once it has failed) is not found.
