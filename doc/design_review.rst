@@ -145,8 +145,8 @@ The plan was read against the specification before design work started, and agai
    * - R27
      - startup and the 20 uA over-range run stopped at fast with "timestep too small" at every step limit, and the convert deck twice stopped with "time reversal in Icarus Shim VPI".
      - serious
-     - The causes are found in the circuit. No deck is retried after a simulator failure, and a failure voids the run.
-     - startup row at fast, convert at every corner, over-range run
+     - Tighter charge and current tolerances, wiring on the regenerating nodes, no retry, and a stop voids the run. The core decks at slow still stop at the pump's trip, and the cause is not found.
+     - startup row at every corner, convert at every corner. The rows fed by the core decks at slow are listed in signoff/pending, and the over-range run has not been made.
    * - R28
      - CI took 207 CPU minutes, about 104 minutes on a 2-core machine before the model, the flow and the drawn cells are added.
      - serious (budget)
