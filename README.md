@@ -44,7 +44,21 @@ A part is trimmed once. One stepped transient at the nominal codes (gain 8, pump
 
 ## Results
 
-RESULTS_HERE
+The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 663670b, on 8 cores. Every figure is from the schematic with estimated wire loads, except that the membrane is its drawn layout, extracted. nc_neuron, nc_reset and nc_pump are not drawn yet. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Midpoint error (LSB) | 1 at tt, 1.5 | 0.06 | 1.03 | 0.02 |
+| Midpoint error in the ten mismatch samples (LSB) | 1.5 | 0.04 to 2.37, two samples over | | |
+| Code at 1 uA after trim | 220 to 236 | 235.9 | 238.0 | 228.8 |
+| Gain code, pump code | 1 to 14, 1 to 6 | 6, 2 | 3, 5 | 13, 3 |
+| Code shift between 1.08 and 1.32 V (LSB) | 1 | 1.71 | | |
+| Start-up settling (us) | 10 | 6.62 | 5.98 | 7.19 |
+| Lost-time change, 125 to 875 nA (ns) | 1 | 1.07 | 9.10 | 4.05 |
+| Pump ratio change (%) | 2 | 1.27 | 4.41 | 1.61 |
+| Smallest pump step (ns) | 0.4 | 0.93 | 0.93 | 0.64 |
+
+The trim chose the codes above at each corner, and the residual lost time after trim was -0.15 ns at tt, -2.66 ns at slow and -0.06 ns at fast.
 
 ## Set-up and use
 

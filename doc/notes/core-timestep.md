@@ -15,4 +15,4 @@ Runs on copies of the failing fit decks, each 11 to 13 us long:
 | abstol=1e-14, chgtol=1e-18, 10 ns limit | passes, 14.5 s of CPU per us | passes, 12 s per us | passes, 16 s per us |
 | 5 fF on the neuron's loop nodes | passes | passes | stops at wend |
 
-The default charge tolerance (chgtol, 10 fC) is larger than the charge on most nodes of these cells (a few fF swinging 1 V), so the truncation-error control lets 1 ns steps run into a trip. A tighter chgtol makes the step shrink before the regeneration, and the core decks now run Gear with abstol=1e-13 and chgtol=1e-16 and a 10 ns limit, at about 10 s of CPU per microsecond. The pump's trip nodes carry 5 fF and the neuron's loop nodes 1 fF of estimated wiring. The tightest setting passed every deck that was tried but costs about 1.5 times as much, which the CI budget of 150 CPU minutes does not allow. The core decks at slow still stop at the pump's trip, so the rows that they feed are not measured at slow and are listed in signoff/pending. The cause inside the regeneration (why the solver fails at every smaller step once it has failed) is not found.
+The default charge tolerance (chgtol, 10 fC) is larger than the charge on most nodes of these cells (a few fF swinging 1 V), so the truncation-error control lets 1 ns steps run into a trip. A tighter chgtol makes the step shrink before the regeneration. With abstol=1e-13 and chgtol=1e-16 the clean-clone CI run of commit fcdad01 still stopped in the confirming fit at tt (10.6 us) and in every core deck at slow, so the core decks now run Gear with abstol=1e-14, chgtol=1e-18 and a 10 ns limit, the one setting that passed every deck tried. It costs about 1.5 times as much CPU. The pump's trip nodes carry 5 fF and the neuron's loop nodes 1 fF of estimated wiring. The cause inside the regeneration (why the solver fails at every smaller step once it has failed) is not found.
