@@ -53,6 +53,7 @@ The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 663
 | Code at 1 uA after trim | 220 to 236 | 235.9 | 238.0 | 228.8 |
 | Gain code, pump code | 1 to 14, 1 to 6 | 6, 2 | 3, 5 | 13, 3 |
 | Code shift between 1.08 and 1.32 V (LSB) | 1 | 1.71 | | |
+| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 1.23 | | |
 | Start-up settling (us) | 10 | 6.62 | 5.98 | 7.19 |
 | Lost-time change, 125 to 875 nA (ns) | 1 | 1.07 | 9.10 | 4.05 |
 | Pump ratio change (%) | 2 | 1.27 | 4.41 | 1.61 |
