@@ -53,13 +53,15 @@ The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 663
 | Code at 1 uA after trim | 220 to 236 | 235.9 | 238.0 | 228.8 |
 | Gain code, pump code | 1 to 14, 1 to 6 | 6, 2 | 3, 5 | 13, 3 |
 | Code shift between 1.08 and 1.32 V (LSB) | 1 | 1.71 | | |
-| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 1.23 | | |
+| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 1.23 | 0.74 | 0.28 |
+| Photodiode node movement, 10 nA to 1 uA (mV) | 10 | | | 6.53 worst |
+| Loop phase margin (deg) | 45 | | 47.6 worst | |
 | Start-up settling (us) | 10 | 6.62 | 5.98 | 7.19 |
 | Lost-time change, 125 to 875 nA (ns) | 1 | 1.07 | 9.10 | 4.05 |
 | Pump ratio change (%) | 2 | 1.27 | 4.41 | 1.61 |
 | Smallest pump step (ns) | 0.4 | 0.93 | 0.93 | 0.64 |
 
-The trim chose the codes above at each corner, and the residual lost time after trim was -0.15 ns at tt, -2.66 ns at slow and -0.06 ns at fast.
+The convert and power benches did not finish within their time limits in that run, so the latched code, the spike widths and the power are not measured. The run took 195 CPU minutes. The trim chose the codes above at each corner, and the residual lost time after trim was -0.15 ns at tt, -2.66 ns at slow and -0.06 ns at fast.
 
 ## Set-up and use
 
