@@ -19,7 +19,6 @@ EDGE = 100e-9
 SETTLE = 1.0e-6
 FIT_PERIODS = 4
 FIT_CURRENTS = (125e-9, 500e-9, 875e-9)
-MIDPOINT_CURRENTS = (125e-9, 500e-9, 875e-9)
 LSB_CURRENT = 1e-6 / 255
 LEVELS = 4
 
@@ -209,14 +208,22 @@ def steady_codes(periods):
     return [WINDOW / period for period in periods]
 
 
+def edges(time, voltage, threshold):
+    """Rising and falling crossings of threshold."""
+    return pulse_times(time, voltage, threshold), pulse_times(time, -np.asarray(voltage), -threshold)
+
+
+def widths(starts, stops):
+    """Time from each start to the first stop after it."""
+    return [stops[stops > start][0] - start for start in starts if np.any(stops > start)]
+
+
 def pump_intervals(time, gate, threshold):
     """High times of the pump's steering gate."""
-    rises = pulse_times(time, gate, threshold)
-    falls = pulse_times(time, -np.asarray(gate), -threshold)
-    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-    if len(widths) < 2:
-        raise SimulationError(f"{len(widths)} pump intervals in the run")
-    return np.array(widths)
+    intervals = widths(*edges(time, gate, threshold))
+    if len(intervals) < 2:
+        raise SimulationError(f"{len(intervals)} pump intervals in the run")
+    return np.array(intervals)
 
 
 def settled_periods(spikes, levels, periods=FIT_PERIODS):
@@ -306,7 +313,7 @@ def code_shift(reference, moved):
 
 def midpoint(part):
     _, confirm = trim_search(part)
-    low, middle, high = (confirm["codes"][current] for current in MIDPOINT_CURRENTS)
+    low, middle, high = (confirm["codes"][current] for current in FIT_CURRENTS)
     error = midpoint_error(low, middle, high)
     report("code_125n", low)
     report("code_500n", middle)
@@ -383,12 +390,10 @@ def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
 
 def high_and_low_times(time, voltage, threshold):
     """Shortest high and shortest low time of a pulse train, between whole pulses."""
-    rises = pulse_times(time, voltage, threshold)
-    falls = pulse_times(time, -np.asarray(voltage), -threshold)
+    rises, falls = edges(time, voltage, threshold)
     if len(rises) < 2 or len(falls) < 2:
         raise ValueError(f"{len(rises)} rising and {len(falls)} falling edges, two of each needed")
-    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-    lows = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    highs, lows = widths(rises, falls), widths(falls, rises)
     if not highs or not lows:
         raise ValueError("no whole high or low time in the run")
     return min(highs), min(lows)
