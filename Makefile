@@ -14,7 +14,7 @@ build/rtl/dabra_ctrl_cosim.vvp: rtl/dabra_ctrl.sv rtl/dabra_ctrl_cosim.sv rtl/bu
 
 layout: build/layout/nc_membrane.gds
 
-build/layout/nc_membrane.gds: layout/core.py
+build/layout/nc_membrane.gds: layout/core.py layout/canvas.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 convert: setup rtl layout
