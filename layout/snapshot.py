@@ -1,14 +1,19 @@
+import glob
 import os
 
 import pya
 
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
-view = pya.LayoutView()
-view.load_layout("build/layout/nc_membrane.gds", True)
-view.load_layer_props(PROPERTIES)
-view.max_hier()
-view.zoom_fit()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.save_image("doc/nc_membrane.png", 1600, 600)
+for path in sorted(glob.glob("build/layout/*.gds")):
+    name = os.path.splitext(os.path.basename(path))[0]
+    view = pya.LayoutView()
+    view.load_layout(path, True)
+    view.load_layer_props(PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    box = view.box()
+    height = max(300, min(1200, int(1600 * box.height() / box.width())))
+    view.save_image(f"doc/{name}.png", 1600, height)
