@@ -14,6 +14,6 @@ for path in sorted(glob.glob("build/layout/*.gds")):
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(300, min(1200, int(1600 * box.height() / box.width())))
     view.save_image(f"doc/{name}.png", 1600, height)
