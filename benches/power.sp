@@ -7,12 +7,9 @@ iphoto pd vssa pwl(0 0 {tstep} 0 {tstep+100n} {iin})
 .save v(spike) v(vsupply) i(vsupply)
 
 .control
-tran 1n 22.5u 0 10n
-* window of 20 us after 2.2 us of settling
+* about 45 pulses after 2.2 us of settling; the power is averaged over whole pulse periods
+tran 1n 6.3u 0 10n
 let supply_power = -v(vsupply) * i(vsupply)
-meas tran power_w avg supply_power from=2.2u to=22.2u
-let analog_uw = abs(power_w) * 1e6
-print analog_uw
-wrdata spike.txt v(spike)
+wrdata spike.txt v(spike) supply_power
 .endc
 .end

@@ -1,4 +1,7 @@
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
 import resource
@@ -10,10 +13,11 @@ from pathlib import Path
 import numpy as np
 
 from dabra.pulses import code, pulse_times, pulses_between, read_waveform, read_waveforms
-from dabra.trimfit import (CEILING, FULL_SCALE, GAIN_CODES, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW,
-                           Codes, choose_gain, choose_pump, fit_trim, pump_step, residual_at)
+from dabra.trimfit import (CEILING, FLOOR, FULL_SCALE, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW,
+                           Codes, choose_gain, choose_pump, fit_trim, membrane, pump_step, residual_at)
 
 ROOT = Path(__file__).resolve().parent.parent
+TRIMS = ROOT / "build" / "trim"
 STEP_AT = 100e-9
 EDGE = 100e-9
 SETTLE = 1.0e-6
@@ -173,17 +177,17 @@ class Part:
         vdd = self.vdd if setting.vdd is None else setting.vdd
         return pulse_times(time, spike, vdd / 2), pump_intervals(time, pump, vdd / 2)
 
-    def steady(self, setting, currents):
+    def steady(self, setting, currents, period=nominal_period):
         """Settled pulse periods and pump intervals at each current, from one stepped transient."""
-        lengths = [SETTLE + (FIT_PERIODS + 1.5) * nominal_period(current) for current in currents]
+        lengths = [SETTLE + (FIT_PERIODS + 1.5) * period(current) for current in currents]
         levels = Levels.plan(list(currents), lengths)
         spikes, intervals = self.transient(setting, levels)
         return settled_periods(spikes, levels), float(np.median(intervals))
 
-    def fit(self, setting, full_scale=False):
+    def fit(self, setting, full_scale=False, period=nominal_period):
         """The period law fitted at the three trim currents, with the code of each current."""
         currents = list(FIT_CURRENTS) + [FULL_SCALE] * full_scale
-        periods, interval = self.steady(setting, currents)
+        periods, interval = self.steady(setting, currents, period)
         return {
             "fit": fit_trim(list(FIT_CURRENTS), periods[:len(FIT_CURRENTS)]),
             "codes": dict(zip(currents, steady_codes(periods))),
@@ -246,12 +250,12 @@ def report(name, value):
 
 
 def nearest_gain(charge, offset, **known):
-    """Gain code of the search, or the largest membrane where none qualifies, which the gain_code row then fails."""
+    """Gain code of the search, or the nearest where none qualifies, which the full_scale row then fails."""
     try:
         return choose_gain(charge, offset, **known)
     except ValueError as failure:
-        print(f"trim: {failure}, gain code 15 taken", file=sys.stderr)
-        return GAIN_CODES[-1]
+        print(f"trim: {failure}, nearest taken", file=sys.stderr)
+        return choose_gain(charge, offset, strict=False, **known)
 
 
 def nearest_pump(residual, step, measured_at=PUMP_NOMINAL):
@@ -263,17 +267,31 @@ def nearest_pump(residual, step, measured_at=PUMP_NOMINAL):
         return PUMP_CODES[-1] if residual > 0 else PUMP_CODES[0]
 
 
-def trim_search(part):
-    """Gain and pump codes from one fit at the nominal codes, confirmed by a second fit."""
+def planned_period(fit, gain, margin=1.2):
+    """Pulse period to plan a level for at another gain code, from a fit at the nominal code."""
+    scale = membrane(gain) / membrane(GAIN_NOMINAL)
+
+    def period(current):
+        law = (fit.charge * scale + current * max(fit.residual, 0.0)) / (current - fit.offset)
+        return margin * law if law > 0 else nominal_period(current)
+    return period
+
+
+def search(part):
+    """Gain and pump codes from one fit at the nominal codes, confirmed by a second fit.
+
+    Returns the codes, the confirming fit's steady code at each current and the figures to print.
+    """
+    figures = []
     first = part.fit(Setting())
     step = pump_step(first["pump_interval"])
-    report("charge_untrimmed_fc", first["fit"].charge * 1e15)
-    report("residual_untrimmed_ns", first["fit"].residual * 1e9)
-    report("offset_untrimmed_na", first["fit"].offset * 1e9)
-    report("pump_interval_untrimmed_ns", first["pump_interval"] * 1e9)
+    figures += [("charge_untrimmed_fc", first["fit"].charge * 1e15),
+                ("residual_untrimmed_ns", first["fit"].residual * 1e9),
+                ("offset_untrimmed_na", first["fit"].offset * 1e9),
+                ("pump_interval_untrimmed_ns", first["pump_interval"] * 1e9)]
     gain = nearest_gain(first["fit"].charge, first["fit"].offset)
     pump = nearest_pump(first["fit"].residual, step)
-    confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True)
+    confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True, period=planned_period(first["fit"], gain))
 
     # one revision where the drawn membrane ratios missed the full scale; the pump code stays,
     # because a residual from two fits moves by about a step from noise alone
@@ -282,23 +300,67 @@ def trim_search(part):
         per_code = (confirm["fit"].charge - first["fit"].charge) / (gain - GAIN_NOMINAL)
         if per_code > 0:
             revised_gain = nearest_gain(first["fit"].charge, confirm["fit"].offset, per_code=per_code)
-    elif confirm["codes"][FULL_SCALE] > CEILING:
+    elif not FLOOR <= confirm["codes"][FULL_SCALE] <= CEILING:
         revised_gain = nearest_gain(confirm["fit"].charge, confirm["fit"].offset, measured_at=gain)
     if revised_gain != gain:
         gain = revised_gain
-        confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True)
+        confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True, period=planned_period(first["fit"], gain))
 
-    report("gain_code", gain)
-    report("trim_code", pump)
-    report("charge_fc", confirm["fit"].charge * 1e15)
-    report("residual_ns", confirm["fit"].residual * 1e9)
-    report("residual_code0_ns", residual_at(confirm["fit"].residual, step, 0, pump) * 1e9)
-    report("residual_code7_ns", residual_at(confirm["fit"].residual, step, 7, pump) * 1e9)
-    report("offset_na", confirm["fit"].offset * 1e9)
-    report("pump_interval_ns", confirm["pump_interval"] * 1e9)
-    report("pump_step_ns", step * 1e9)
-    report("code_1u", confirm["codes"][FULL_SCALE])
-    return Codes(gain, pump), confirm
+    figures += [("gain_code", gain), ("trim_code", pump),
+                ("charge_fc", confirm["fit"].charge * 1e15),
+                ("residual_ns", confirm["fit"].residual * 1e9),
+                ("residual_code0_ns", residual_at(confirm["fit"].residual, step, 0, pump) * 1e9),
+                ("residual_code7_ns", residual_at(confirm["fit"].residual, step, 7, pump) * 1e9),
+                ("offset_na", confirm["fit"].offset * 1e9),
+                ("pump_interval_ns", confirm["pump_interval"] * 1e9),
+                ("pump_step_ns", step * 1e9),
+                ("code_1u", confirm["codes"][FULL_SCALE])]
+    return Codes(gain, pump), confirm["codes"], figures
+
+
+def fingerprint(part):
+    """Digest of everything a trim search reads: the corner, the sample, the cells and the code."""
+    digest = hashlib.sha256()
+    sources = [part.header, part.netlist, ROOT / "benches/window.sp", *sorted((ROOT / "benches/common").glob("*.spice")),
+               *sorted((ROOT / "cells").glob("*.spice")), *sorted((ROOT / "dabra").glob("*.py"))]
+    for path in sources:
+        text = Path(path).read_text()
+        digest.update(text.encode())
+        # extracted cells come in through includes
+        for included in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)", text):
+            if Path(included).is_file():
+                digest.update(Path(included).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def trim_search(part):
+    """The trim of this part, searched once and held in build/trim for every bench that takes it.
+
+    Benches of one part run side by side, so the first one to take the lock searches and the others
+    wait for its record. A search that failed is recorded too, so no bench repeats it.
+    """
+    TRIMS.mkdir(parents=True, exist_ok=True)
+    key = fingerprint(part)
+    with open(TRIMS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = TRIMS / f"{key}.json"
+        if record.is_file():
+            saved = json.loads(record.read_text())
+            print(f"trim: taken from the search in {saved['folder']}", file=sys.stderr)
+        else:
+            saved = {"folder": str(part.folder)}
+            try:
+                codes, steady, figures = search(part)
+                saved.update(codes=list(codes), steady=[[current, value] for current, value in steady.items()],
+                             figures=figures)
+            except (SimulationError, ValueError) as failure:
+                saved["failure"] = str(failure)
+            record.write_text(json.dumps(saved, indent=1) + "\n")
+    if "failure" in saved:
+        raise SimulationError(f"trim search in {saved['folder']}: {saved['failure']}")
+    for name, value in saved["figures"]:
+        report(name, value)
+    return Codes(*saved["codes"]), {current: value for current, value in saved["steady"]}
 
 
 def midpoint_error(low, middle, high):
@@ -312,8 +374,8 @@ def code_shift(reference, moved):
 
 
 def midpoint(part):
-    _, confirm = trim_search(part)
-    low, middle, high = (confirm["codes"][current] for current in FIT_CURRENTS)
+    _, steady = trim_search(part)
+    low, middle, high = (steady[current] for current in FIT_CURRENTS)
     error = midpoint_error(low, middle, high)
     report("code_125n", low)
     report("code_500n", middle)
@@ -334,8 +396,8 @@ def supply(part):
 def ripple(part):
     # the quiet code is the confirming fit's steady code at 500 nA; the ripple beats with the pulse
     # train, so the rippled code is counted in a whole 20 us window
-    codes, confirm = trim_search(part)
-    quiet = confirm["codes"][500e-9]
+    codes, steady = trim_search(part)
+    quiet = steady[500e-9]
     noisy, = part.window_codes(Setting(trim=codes.pump, gain=codes.gain, ripple=0.05), [500e-9])
     report("code_quiet", quiet)
     report("code_ripple", noisy)
@@ -407,11 +469,24 @@ def post_startup(folder):
     report("final_interval_ns", final * 1e9)
 
 
-def post_power(folder, start=2.2e-6, stop=22.2e-6):
-    time, spike = read_waveform(Path(folder) / "spike.txt")
+def average_between(time, value, start, stop):
+    """Mean of a sampled waveform from start to stop, by the trapezoid rule."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, value)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def post_power(folder, settle=2.2e-6):
+    """Supply power over the whole pulse periods after settle, and the 1 uA code of their mean period."""
+    time, (spike, power) = read_waveforms(Path(folder) / "spike.txt")
     times = pulse_times(time, spike, float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2)
-    report("pulses", pulses_between(times, start, stop))
-    report("code_1u", code(times, start, stop))
+    times = times[times > settle]
+    if len(times) < 11:
+        raise ValueError(f"{len(times)} pulses after {settle * 1e6:.3g} us, 11 needed")
+    report("periods", len(times) - 1)
+    report("analog_uw", abs(average_between(time, power, times[0], times[-1])) * 1e6)
+    report("code_1u", WINDOW * (len(times) - 1) / (times[-1] - times[0]))
 
 
 def post_convert(folder, latency=2, cycles=20):

@@ -9,6 +9,7 @@ GAIN_NOMINAL = 8
 PUMP_NOMINAL = 4
 FULL_SCALE = 1e-6
 WINDOW = 20e-6
+FLOOR = 220
 CEILING = 236
 
 # membrane in fF: what stays at gain code 0 (drawn fixed part, device and wire loads) and one gain unit
@@ -85,21 +86,30 @@ def membrane(code, base=MEMBRANE_BASE_FF, unit=MEMBRANE_UNIT_FF):
     return base + code * unit
 
 
-def choose_gain(charge, offset, measured_at=GAIN_NOMINAL, per_code=None, ceiling=CEILING,
-                base=MEMBRANE_BASE_FF, unit=MEMBRANE_UNIT_FF):
-    """Lowest membrane (highest gain) whose 1 uA code stays at or below the ceiling.
+def choose_gain(charge, offset, measured_at=GAIN_NOMINAL, per_code=None, floor=FLOOR, ceiling=CEILING,
+                base=MEMBRANE_BASE_FF, unit=MEMBRANE_UNIT_FF, strict=True):
+    """Gain code whose 1 uA code comes nearest the middle of the full-scale window.
 
     charge was fitted at gain code measured_at. per_code is the charge that one gain unit adds;
-    without it the drawn membrane ratios scale the charge.
+    without it the drawn membrane ratios scale the charge. A gain step moves the 1 uA code by
+    about 5%, so aiming at the middle leaves about 2 codes to either edge for the estimate's error.
     """
+    middle = (floor + ceiling) / 2
+    predicted = {}
     for code in GAIN_CODES:
         if per_code is None:
             scaled = charge * membrane(code, base, unit) / membrane(measured_at, base, unit)
         else:
             scaled = charge + (code - measured_at) * per_code
-        if scaled > 0 and full_scale_code(scaled, offset) <= ceiling:
-            return code
-    raise ValueError(f"no gain code keeps the 1 uA code at or below {ceiling}")
+        if scaled > 0 and FULL_SCALE > offset:
+            predicted[code] = full_scale_code(scaled, offset)
+    if not predicted:
+        raise ValueError("no gain code gives a positive charge")
+    code = min(predicted, key=lambda candidate: abs(predicted[candidate] - middle))
+    if strict and not floor <= predicted[code] <= ceiling:
+        raise ValueError(f"no gain code keeps the 1 uA code within {floor} to {ceiling} "
+                         f"(nearest {predicted[code]:.1f} at code {code})")
+    return code
 
 
 def pump_step(interval):

@@ -77,17 +77,16 @@ def test_full_scale_code_rejects_an_input_below_the_offset():
 
 # gain code
 
-def test_gain_code_is_the_highest_gain_under_the_ceiling():
-    # 70 fC at code 8 scales with the drawn membrane, so find the first code whose 1 uA code is 236 or less
+def test_gain_code_comes_nearest_the_middle_of_the_window():
+    # 70 fC at code 8 scales with the drawn membrane; no other code lands nearer 228
     charge = 70e-15
     chosen = choose_gain(charge, 0.0)
-    scaled = [charge * membrane(code) / membrane(8) for code in range(16)]
-    assert scaled[0] < scaled[15]
-    assert full_scale_code(scaled[chosen]) <= 236
-    assert chosen == 0 or full_scale_code(scaled[chosen - 1]) > 236
+    predicted = [full_scale_code(charge * membrane(code) / membrane(8)) for code in range(16)]
+    assert 220 <= predicted[chosen] <= 236
+    assert all(abs(predicted[chosen] - 228) <= abs(value - 228) for value in predicted)
 
 
-# 84.75 fC is the least charge with a 1 uA code of 236 or less; the membrane is 150 + 12 g fF
+# the membrane is 150 + 12 g fF; at 95 fC code 6 gives 233.3 and code 7 gives 221.3, so 6 is nearer 228
 @pytest.mark.parametrize("charge, expected", [(95e-15, 6), (110e-15, 4), (140e-15, 0), (80e-15, 10), (70e-15, 13)])
 def test_gain_code_against_the_drawn_membrane(charge, expected):
     assert choose_gain(charge, 0.0, base=150.0, unit=12.0) == expected
@@ -96,16 +95,23 @@ def test_gain_code_against_the_drawn_membrane(charge, expected):
 def test_an_offset_current_lowers_the_full_scale_code():
     assert full_scale_code(84.6e-15) > 236
     assert full_scale_code(84.6e-15, offset=5e-9) < 236
-    assert choose_gain(80e-15, 20e-9, base=150.0, unit=12.0) == 9
+    # 40 nA takes 4% off: code 9 moves from 238.4 to 228.9, code 10 from 227.8 to 218.7
+    assert choose_gain(80e-15, 40e-9, base=150.0, unit=12.0) == 9
     assert choose_gain(80e-15, 0.0, base=150.0, unit=12.0) == 10
 
 
 def test_gain_code_from_a_measured_charge_per_code():
-    # 80 fC at code 8 and 4 fC per code: code 9 gives 84 fC, a 1 uA code of 238.1, code 10 gives 88 fC, 227.3
+    # 80 fC at code 8 and 4 fC per code: code 9 gives 238.1, code 10 gives 227.3
     assert choose_gain(80e-15, 0.0, per_code=4e-15) == 10
-    # a ceiling of 230 needs 86.96 fC: code 13 with 4 fC per code from 70 fC, code 12 with 5 fC
-    assert choose_gain(70e-15, 0.0, per_code=4e-15, ceiling=230) == 13
-    assert choose_gain(70e-15, 0.0, per_code=5e-15, ceiling=230) == 12
+    # 70 fC with 5 fC per code: code 11 gives 235.3 and code 12 gives 222.2, 5.8 and 5.3 from the middle
+    assert choose_gain(70e-15, 0.0, per_code=5e-15) == 12
+
+
+def test_gain_code_outside_the_window_fails_or_is_returned_when_not_strict():
+    # 140 fC at code 0 gives 234.3, and code 1 with 200 fC only 100, so none lies within 240 to 250
+    with pytest.raises(ValueError):
+        choose_gain(140e-15, 0.0, measured_at=0, per_code=60e-15, floor=240, ceiling=250)
+    assert choose_gain(140e-15, 0.0, measured_at=0, per_code=60e-15, floor=240, ceiling=250, strict=False) == 0
 
 
 def test_gain_code_fails_when_none_qualifies():
