@@ -16,3 +16,19 @@ Runs on copies of the failing fit decks, each 11 to 13 us long:
 | 5 fF on the neuron's loop nodes | passes | passes | stops at wend |
 
 The default charge tolerance (chgtol, 10 fC) is larger than the charge on most nodes of these cells (a few fF swinging 1 V), so the truncation-error control lets 1 ns steps run into a trip. A tighter chgtol makes the step shrink before the regeneration. With abstol=1e-13 and chgtol=1e-16 the clean-clone CI run of commit fcdad01 still stopped in the confirming fit at tt (10.6 us) and in every core deck at slow, so the core decks now run Gear with abstol=1e-14, chgtol=1e-18 and a 10 ns limit, the one setting that passed every deck tried. It costs about 1.5 times as much CPU. The pump's trip nodes carry 5 fF and the neuron's loop nodes 1 fF of estimated wiring. The cause inside the regeneration (why the solver fails at every smaller step once it has failed) is not found.
+
+## Looser settings tried again
+
+Each run was a copy of the tt fit deck of `signoff sim signoff/dabra.toml midpoint --corner tt --samples 0` (10.8 us, three levels), or of the same deck at 1 uA.
+
+| Change from abstol=1e-14, chgtol=1e-18, reltol=1e-4 | Result |
+|---|---|
+| default abstol and chgtol | stops at 1.28 us at tt, with or without itl4=100 |
+| default abstol, rshunt=1e12 | stops at 4.4 us at tt |
+| abstol=1e-14 alone | stops at 1.0 us at tt |
+| chgtol=1e-18 alone | passes at tt, 142 s of CPU against 153 s |
+| chgtol=1e-17 alone | passes at tt, 126 s |
+| reltol=1e-3 | stops at 1.6 us at 1 uA, tt |
+| reltol=3e-4 | passes at tt with periods within 0.01% of reltol=1e-4 and 30% less CPU, but stops at 5.1 us in the fit at slow |
+
+None of the cheaper settings passed every corner, so the decks keep abstol=1e-14, chgtol=1e-18 and reltol=1e-4.

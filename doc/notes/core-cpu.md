@@ -1,0 +1,16 @@
+# CPU time of the core benches
+
+A core transient costs about 4 s of CPU for each pulse, and little between pulses. In a 10.8 us fit deck at tt, 94% of the 44,470 time points lay within 100 ns of a spike, about 1,100 points for each pulse. They are spread over some forty switching nodes of the neuron, reset and pump logic and the clock buffer, each taking 20 to 40 points at the tolerances that the solver needs (see the note on timestep failures). The first cut, with fewer logic nodes and default charge tolerance, took about 300 points and 0.5 s for each pulse.
+
+A bench therefore costs what it counts. At tt a trim search of about 100 pulses takes 6 minutes, the convert deck (44 us at 500 nA, 260 pulses) 17 minutes, and the old power deck (22.5 us at 1 uA) 15 minutes, which is why convert and power ran past their limits in the clean-clone run of commit 663670b.
+
+The benches were cut down as follows:
+
+| Change | Saving |
+|---|---|
+| the trim of a part is searched once and held in build/trim for its other benches, since midpoint, supply, ripple and convert take the same part | seven searches of twenty in a whole run |
+| the power deck averages over the whole periods between 2.2 and 6.3 us instead of a 20 us window | 15 to 4.3 minutes (258.6 s, `signoff sim signoff/dabra.toml power --corner tt --samples 0`) |
+| the confirming fit plans its levels from the charge of the first fit, with a 20% margin, instead of the slowest gain | 384 to 356 s for a midpoint run at tt |
+| levels after the first settle for 0.5 us instead of 1 us, because the core has already started | about a fifth of a search |
+
+The first level keeps 1 us, because at fast the core takes about 3 us from its operating point to its first pulse, and with 0.5 us a fit at fast had only 3 settled pulses at 125 nA.
