@@ -80,6 +80,6 @@ The changed cell was run through the neuron bench, with the bench's copy of the 
 | Lost-time change, changed cell (ns) | 10.6 | 14.5 | 4.8 |
 | Static trip, changed cell (mV) | 380.6 | 444.0 | 302.0 |
 
-The regeneration of the detector depends on the cascode setting the sink current. As the sense device returns its current into snk, the cascode loses gate drive and the sink current falls, which lifts det. With the units setting the current that feedback is weak, so the detection delay follows the membrane slope again, by 10.6 ns at tt and 14.5 ns at slow between 125 and 875 nA. At slow the lost time then lies about 8 ns above the fitted residual at pump code 4, beyond the three codes that the pump has above it. The change was therefore not taken, and the supply and ripple rows stay open.
+The regeneration of the detector depends on the cascode setting the sink current. As the sense device returns its current into snk, the cascode loses gate drive and the sink current falls, which lifts det. With the units setting the current that feedback is weak, so the detection delay follows the membrane slope again, by 10.6 ns at tt and 14.5 ns at slow between 125 and 875 nA. At slow the lost time grows by 3.2 to 8.6 ns, while the untrimmed fit at slow left 1.2 ns of residual at pump code 4 and three codes of 1.21 ns above it (`signoff sim signoff/dabra.toml midpoint --corner slow --samples 0`), so the pump could return at most about 3.6 ns more. The change was therefore not taken, and the supply and ripple rows stay open.
 
 A fix must keep the cascode as the current-setting element and make vcn independent of vdda, which means a vbp line whose NMOS does not see the supply on its drain, while the trip stays inside its 0.3 to 0.45 V window at slow and fast (449.6 mV at slow now).
