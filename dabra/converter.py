@@ -21,6 +21,8 @@ TRIMS = ROOT / "build" / "trim"
 STEP_AT = 100e-9
 EDGE = 100e-9
 SETTLE = 1.0e-6
+# after a step between two levels the loop has already started, so less settling is needed
+SETTLE_STEP = 0.5e-6
 FIT_PERIODS = 4
 FIT_CURRENTS = (125e-9, 500e-9, 875e-9)
 LSB_CURRENT = 1e-6 / 255
@@ -76,6 +78,11 @@ def bench_deck(part, name, netlist=None):
     title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
     cells = part.netlist if netlist is None else netlist
     return f"{title}\n.include {part.header}\n.include {cells}\n{body}".replace("$ROOT", str(ROOT))
+
+
+def settle(index):
+    """Settling allowed at the start of a level: the first holds the start-up of the core."""
+    return SETTLE if index == 0 else SETTLE_STEP
 
 
 def nominal_period(current):
@@ -179,7 +186,10 @@ class Part:
 
     def steady(self, setting, currents, period=nominal_period):
         """Settled pulse periods and pump intervals at each current, from one stepped transient."""
-        lengths = [SETTLE + (FIT_PERIODS + 1.5) * period(current) for current in currents]
+        # the first level also holds the start-up of the core, which takes up to 3 us at fast, so it
+        # keeps the length planned for the slowest gain
+        lengths = [settle(index) + (FIT_PERIODS + 1.5) * (period if index else nominal_period)(current)
+                   for index, current in enumerate(currents)]
         levels = Levels.plan(list(currents), lengths)
         spikes, intervals = self.transient(setting, levels)
         return settled_periods(spikes, levels), float(np.median(intervals))
@@ -189,6 +199,7 @@ class Part:
         currents = list(FIT_CURRENTS) + [FULL_SCALE] * full_scale
         periods, interval = self.steady(setting, currents, period)
         return {
+            "codes_set": (setting.gain, setting.trim),
             "fit": fit_trim(list(FIT_CURRENTS), periods[:len(FIT_CURRENTS)]),
             "codes": dict(zip(currents, steady_codes(periods))),
             "pump_interval": interval,
@@ -236,8 +247,8 @@ def settled_periods(spikes, levels, periods=FIT_PERIODS):
     The next level's edge starts EDGE before the end of a level, so pulses after it are left out.
     """
     result = []
-    for current, start, end in zip(levels.currents, levels.starts, levels.ends):
-        inside = spikes[(spikes > start + SETTLE) & (spikes <= end - EDGE)]
+    for index, (current, start, end) in enumerate(zip(levels.currents, levels.starts, levels.ends)):
+        inside = spikes[(spikes > start + settle(index)) & (spikes <= end - EDGE)]
         if len(inside) < periods + 1:
             raise SimulationError(f"{len(inside)} pulses settled at {current:.3g} A, {periods + 1} needed")
         result.append(float(np.mean(np.diff(inside[-(periods + 1):]))))
@@ -277,8 +288,29 @@ def planned_period(fit, gain, margin=1.2):
     return period
 
 
+def revise(first, confirm, gain, pump, step, tolerance=1.5):
+    """Codes after the confirming fit.
+
+    The gain code is revised where the drawn membrane ratios missed the full scale. The pump code is
+    revised only where the residual is beyond 1.5 steps, because the residual of a fit moves by about
+    a step from noise alone, while a gain change at slow moves the lost time by two steps or more.
+    """
+    revised_gain = gain
+    if gain != GAIN_NOMINAL:
+        per_code = (confirm["fit"].charge - first["fit"].charge) / (gain - GAIN_NOMINAL)
+        if per_code > 0:
+            revised_gain = nearest_gain(first["fit"].charge, confirm["fit"].offset, per_code=per_code)
+    elif not FLOOR <= confirm["codes"][FULL_SCALE] <= CEILING:
+        revised_gain = nearest_gain(confirm["fit"].charge, confirm["fit"].offset, measured_at=gain)
+    revised_pump = pump
+    if abs(confirm["fit"].residual) > tolerance * step:
+        revised_pump = nearest_pump(confirm["fit"].residual, step, measured_at=pump)
+    return revised_gain, revised_pump
+
+
 def search(part):
-    """Gain and pump codes from one fit at the nominal codes, confirmed by a second fit.
+    """Gain and pump codes from one fit at the nominal codes, confirmed by a second fit, and by a
+    third where the second revised them.
 
     Returns the codes, the confirming fit's steady code at each current and the figures to print.
     """
@@ -293,17 +325,9 @@ def search(part):
     pump = nearest_pump(first["fit"].residual, step)
     confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True, period=planned_period(first["fit"], gain))
 
-    # one revision where the drawn membrane ratios missed the full scale; the pump code stays,
-    # because a residual from two fits moves by about a step from noise alone
-    revised_gain = gain
-    if gain != GAIN_NOMINAL:
-        per_code = (confirm["fit"].charge - first["fit"].charge) / (gain - GAIN_NOMINAL)
-        if per_code > 0:
-            revised_gain = nearest_gain(first["fit"].charge, confirm["fit"].offset, per_code=per_code)
-    elif not FLOOR <= confirm["codes"][FULL_SCALE] <= CEILING:
-        revised_gain = nearest_gain(confirm["fit"].charge, confirm["fit"].offset, measured_at=gain)
-    if revised_gain != gain:
-        gain = revised_gain
+    # one revision of both codes from the confirming fit
+    gain, pump = revise(first, confirm, gain, pump, step)
+    if (gain, pump) != tuple(confirm["codes_set"]):
         confirm = part.fit(Setting(trim=pump, gain=gain), full_scale=True, period=planned_period(first["fit"], gain))
 
     figures += [("gain_code", gain), ("trim_code", pump),

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dabra import converter
-from dabra.converter import Part, SimulationError, average_between, planned_period, post_power, trim_search
+from dabra.converter import Part, SimulationError, average_between, planned_period, post_power, revise, trim_search
 from dabra.trimfit import Codes, TrimFit
 
 
@@ -87,3 +87,26 @@ def test_power_is_averaged_over_whole_periods(tmp_path, monkeypatch, capsys):
     assert float(figures["analog_uw"]) == pytest.approx(1.4, rel=1e-3)
     assert float(figures["code_1u"]) == pytest.approx(20.0, rel=1e-6)
     assert int(float(figures["periods"])) == 16
+
+
+def fit_at(charge, residual, code_1u=228.0, offset=0.0):
+    return {"fit": TrimFit(charge, residual, offset), "codes": {1e-6: code_1u}}
+
+
+def test_a_residual_within_one_and_a_half_steps_keeps_the_pump_code():
+    first = fit_at(94e-15, 0.0)
+    for residual in (-1.4e-9, 1.4e-9):
+        assert revise(first, fit_at(94e-15, residual), 8, 4, 1e-9)[1] == 4
+
+
+def test_a_residual_beyond_one_and_a_half_steps_moves_the_pump_code_its_way():
+    first = fit_at(94e-15, 0.0)
+    # a positive residual is lost time not yet returned, so more copies are steered
+    assert revise(first, fit_at(94e-15, 2.7e-9), 8, 4, 1e-9)[1] == 7
+    assert revise(first, fit_at(94e-15, -2.5e-9), 8, 5, 1.2e-9)[1] == 3
+
+
+def test_gain_is_revised_from_the_charge_of_the_two_fits():
+    # 115.6 fC at code 8 and 87.0 fC at code 3 give 5.7 fC per code; code 3 stays nearest 228
+    first = fit_at(115.56e-15, 1.2e-9)
+    assert revise(first, fit_at(86.99e-15, -2.49e-9, 238.0), 3, 5, 1.21e-9) == (3, 3)
