@@ -10,7 +10,7 @@ The benches were cut down as follows:
 |---|---|
 | the trim of a part is searched once and held in build/trim for its other benches, since midpoint, supply, ripple and convert take the same part | seven searches of twenty in a whole run |
 | the power deck averages over the whole periods between 2.2 and 6.3 us instead of a 20 us window | 15 to 4.3 minutes (258.6 s, `signoff sim signoff/dabra.toml power --corner tt --samples 0`) |
-| the confirming fit plans its levels from the charge of the first fit, with a 20% margin, instead of the slowest gain | 384 to 356 s for a midpoint run at tt |
-| levels after the first settle for 0.5 us instead of 1 us, because the core has already started | about a fifth of a search |
+| the confirming fit plans its levels after the first from the charge of the first fit, with a 20% margin, instead of the slowest gain | 384 to 356 s for a midpoint run at tt, with the first level planned too |
+| levels after the first settle for 0.5 us instead of 1 us, because the core has already started | 356 to 263 s for a midpoint run at tt, with the first level planned too |
 
-The first level keeps 1 us, because at fast the core takes about 3 us from its operating point to its first pulse, and with 0.5 us a fit at fast had only 3 settled pulses at 125 nA.
+The first level keeps 1 us of settling and the length planned for the slowest gain, because at fast the core takes about 3 us from its operating point to its first pulse. With 0.5 us, or with the first level planned from the charge, a fit at fast had only 3 or 4 settled pulses at 125 nA, which failed the search.
