@@ -348,7 +348,8 @@ def fingerprint(part):
     sources = [part.header, part.netlist, ROOT / "benches/window.sp", *sorted((ROOT / "benches/common").glob("*.spice")),
                *sorted((ROOT / "cells").glob("*.spice")), *sorted((ROOT / "dabra").glob("*.py"))]
     for path in sources:
-        text = Path(path).read_text()
+        # signoff names the bench in a comment of its files, so comments are left out
+        text = "\n".join(line for line in Path(path).read_text().splitlines() if not line.startswith("*"))
         digest.update(text.encode())
         # extracted cells come in through includes
         for included in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)", text):

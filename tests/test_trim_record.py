@@ -39,6 +39,14 @@ def test_one_search_serves_every_bench_of_a_part(tmp_path, searches, capsys):
     assert capsys.readouterr().out.count("gain_code = 6") == 2
 
 
+def test_the_bench_named_in_a_comment_does_not_part_the_record(tmp_path, searches):
+    for name in ("convert", "ripple"):
+        part = make_part(tmp_path / name)
+        part.netlist.write_text(f"* The cells of bench {name}\n" + part.netlist.read_text())
+        trim_search(part)
+    assert len(searches) == 1
+
+
 def test_another_sample_is_searched_again(tmp_path, searches):
     trim_search(make_part(tmp_path / "one", seed=1))
     trim_search(make_part(tmp_path / "two", seed=2))
