@@ -296,5 +296,8 @@ def main():
     membrane.buses()
     membrane.save()
 
+    import pump
+    pump.draw()
+
 
 main()
