@@ -64,12 +64,6 @@ xsin senseb sense vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xsfb sfb senseb vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xsfe sense rst sfb vdda sg13_lv_pmos w=0.15u l=0.13u
 
-* wire loads
-* the trip's feedback loop closes through sense and senseb; with 1 or 2 fF on each the core
-* decks still stopped with timestep too small at the trip at slow
-csense sense vssa 5f
-csenseb senseb vssa 5f
-
 * dumpb = nand(rstb, senseb), low while the pump runs
 xnp1 dumpb rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xnp2 dumpb senseb vdda vdda sg13_lv_pmos w=0.15u l=0.13u
