@@ -43,11 +43,7 @@ def steering_row():
         row += [nmos(0.3, 0.13, drain, "mem", steer),
                 nmos(0.15, 0.13, "mem", "mem", dump),
                 nmos(0.3, 0.13, drain, "vdda", dump)]
-    row += [("ptap1", "vssa"),
-            nmos(0.15, 0.13, "run", "vssa", "dumpb"),
-            nmos(0.15, 0.13, "dumpb", "nr", "rstb"),
-            nmos(0.15, 0.13, "nr", "vssa", "senseb"),
-            nmos(0.15, 0.13, "rstb", "vssa", "rst")]
+    row.append(("ptap1", "vssa"))
     for bit in "012":
         row += [nmos(0.15, 0.13, f"dump{bit}", f"n{bit}", "run"),
                 nmos(0.15, 0.13, f"n{bit}", "vssa", f"trim{bit}"),
@@ -63,19 +59,20 @@ def pmos_row():
                 pmos(0.15, 0.13, f"dump{bit}", "vdda", f"trim{bit}")]
         if bit == "0":
             row.append(("ntap1", "vdda"))
-    row += [pmos(0.15, 0.13, "run", "vdda", "dumpb"),
-            ("ntap1", "vdda"),
+    row += [("ntap1", "vdda"),
+            pmos(0.15, 0.13, "run", "vdda", "dumpb"),
             pmos(0.15, 0.13, "dumpb", "vdda", "rstb"),
-            pmos(0.15, 0.13, "dumpb", "vdda", "senseb"),
             pmos(0.15, 0.13, "rstb", "vdda", "rst"),
-            pmos(0.15, 0.13, "senseb", "sp", "sense"),
-            pmos(0.15, 2.0, "sp", "vdda", "vssa"),
             ("ntap1", "vdda"),
+            ("mark",),
+            pmos(0.15, 0.13, "dumpb", "vdda", "senseb"),
             pmos(0.15, 0.5, "sfb", "vdda", "senseb"),
             pmos(0.15, 0.13, "sense", "sfb", "rst"),
+            pmos(0.15, 0.13, "senseb", "sp", "sense"),
             pmos(0.5, 1.0, "sense", "vdda", "ramp"),
             pmos(0.15, 0.13, "ramp", "vdda", "rstb"),
             ("ntap1", "vdda"),
+            pmos(0.15, 2.0, "sp", "vdda", "vssa"),
             pmos(1.0, 8.0, "vloc", "vdda", "vbp"),
             ("ntap1", "vdda")]
     return row
@@ -83,21 +80,55 @@ def pmos_row():
 
 def ramp_row():
     return [("ptap1", "vssa"),
+            nmos(0.15, 0.13, "run", "vssa", "dumpb"),
+            nmos(0.15, 0.13, "dumpb", "nr", "rstb"),
+            nmos(0.15, 0.13, "rstb", "vssa", "rst"),
+            ("ptap1", "vssa"),
+            ("mark",),
+            nmos(0.15, 0.13, "nr", "vssa", "senseb"),
             nmos(0.15, 0.13, "senseb", "vssa", "sense"),
             nmos(0.15, 0.13, "sense", "sld", "senseb"),
-            nmos(1.0, 4.0, "sld", "vssa", "vloc"),
             nmos(0.15, 0.13, "sense", "vssa", "rst"),
-            ("ptap1", "vssa"),
             nmos(0.15, 0.13, "ramp", "rn", "run"),
             nmos(0.15, 0.13, "vdda", "rn", "dumpb"),
-            nmos(1.8, 4.0, "rn", "vssa", "vloc"),
             ("ptap1", "vssa"),
+            nmos(1.0, 4.0, "sld", "vssa", "vloc"),
+            nmos(1.8, 4.0, "rn", "vssa", "vloc"),
             nmos(1.0, 8.0, "vloc", "vssa", "vloc"),
             ("ptap1", "vssa")]
 
 
 # cap_cmim: size, top plate, bottom plate
 CAPS = [(5.0, "vloc", "vssa"), (1.2, "ramp", "vdda")]
+
+
+# the trip and ramp nodes set the pump interval, and mem takes the steering edges, so these buses
+# keep an empty track on each side
+GUARDED = {"sense", "senseb", "ramp", "mem"}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def free(used, track, low, high):
+    return all(low > end + 0.3 or high < start - 0.3 for start, end in used.get(track, []))
+
+
+def assign(channel):
+    """Left-edge track assignment, guarded nets first."""
+    used = {}
+    assigned = {}
+    for net, xs in sorted(channel.items(), key=lambda item: (item[0] not in GUARDED, min(item[1]))):
+        low, high = min(xs) - 0.3, max(xs) + 0.3
+        guard = 1 if net in GUARDED else 0
+        track = 0
+        while not all(free(used, t, low, high) for t in range(track - guard, track + guard + 1)):
+            track += 1
+        for t in range(track - guard, track + guard + 1):
+            used.setdefault(t, []).append((low, high))
+        assigned[net] = (track, low, high)
+    return assigned, max(track for track, _, _ in assigned.values()) + 1
 
 
 class Row:
@@ -108,12 +139,16 @@ class Row:
         self.pins = []
         self.gates = []
         self.extent = None
+        self.mark = 0.0
         cursor = 0.0
         for item in items:
             cursor = self.place(item, cursor)
 
     def place(self, item, x):
         pump = self.pump
+        if item[0] == "mark":
+            self.mark = x
+            return x
         if item[0] in ("ntap1", "ptap1"):
             kind, net = item
             size = (1, 0.78) if kind == "ntap1" else (0.78, 0.78)
@@ -146,6 +181,7 @@ class Row:
         self.pins = [(x + dx, y, net) for x, y, net in self.pins]
         self.gates = [(left + dx, top, gate_x + dx) for left, top, gate_x in self.gates]
         self.extent = self.extent.moved(dx, 0)
+        self.mark += dx
 
     def bottom(self):
         return self.extent.bottom - (0.31 if self.well else 0)
@@ -188,14 +224,19 @@ class Pump:
         # rows from the bottom: copies, steering and logic, pmos, ramp and trip
         self.rows = [Row(self, copy_row(), False), Row(self, steering_row(), False),
                      Row(self, pmos_row(), True), Row(self, ramp_row(), False)]
-        centre = self.rows[0].extent.center().x
-        for row in self.rows[1:]:
-            row.shift(round((centre - row.extent.center().x) / 0.005) * 0.005)
+        rows = self.rows
+        rows[1].shift(snap(rows[0].extent.center().x - rows[1].extent.center().x))
+        rows[2].shift(snap(rows[1].extent.left - rows[2].extent.left))
+        rows[3].shift(snap(rows[2].mark - rows[3].mark))
 
-        # capacitors above the top channel, plates dropped to it on Metal4
-        top_row = self.rows[-1].extent
-        cap_x = [round(top_row.left + 2.0, 3)]
-        cap_x.append(cap_x[0] + CAPS[0][0] + 6.0)
+        # capacitors above the top channel, over the devices of their plate nets
+        def centre_of(net):
+            xs = [x for x, _, name in rows[3].pins if name == net]
+            return sum(xs) / len(xs)
+
+        ramp_x = snap(centre_of("ramp") - CAPS[1][0] / 2)
+        local_x = max(snap(centre_of("vloc") - CAPS[0][0] / 2), ramp_x + CAPS[1][0] + 5.0)
+        cap_x = [local_x, ramp_x]
         drops = []
         for (size, plate, bottom), x in zip(CAPS, cap_x):
             drops.append((x + size / 2, plate))
@@ -224,22 +265,7 @@ class Pump:
                 channels[index][net].append(x)
             links.append((x, net, present))
 
-        # left-edge track assignment in each channel
-        tracks = []
-        for channel in channels:
-            ends = []
-            assigned = {}
-            for net, xs in sorted(channel.items(), key=lambda item: min(item[1])):
-                low, high = min(xs) - 0.3, max(xs) + 0.3
-                for track, end in enumerate(ends):
-                    if low > end + 0.3:
-                        ends[track] = high
-                        break
-                else:
-                    track = len(ends)
-                    ends.append(high)
-                assigned[net] = (track, low, high)
-            tracks.append((assigned, len(ends)))
+        tracks = [assign(channel) for channel in channels]
 
         # rows and channels stacked upwards
         origin = 0.0
@@ -247,7 +273,7 @@ class Pump:
         for index, row in enumerate(self.rows):
             if index:
                 origin = ceiling - row.bottom()
-            row.y = round(origin / 0.005) * 0.005
+            row.y = snap(origin)
             base = row.y + row.top() + 0.7
             assigned, count = tracks[index]
             track_y.append({net: base + TRACK * track for net, (track, _, _) in assigned.items()})
