@@ -102,9 +102,11 @@ def ramp_row():
 CAPS = [(5.0, "vloc", "vssa"), (1.2, "ramp", "vdda")]
 
 
-# the trip and ramp nodes set the pump interval, and mem takes the steering edges, so these buses
-# keep an empty track on each side
-GUARDED = {"sense", "senseb", "ramp", "mem"}
+# the trip and ramp nodes set the pump interval, mem takes the steering edges and vg closes the
+# conveyor loop, so their buses and links keep an empty track on each side
+# the copy drains need the same: a step of run or of a trim drive coupled onto a drain lifts it
+# above mem, and the unit current then takes tens of ns to pull it back before the switch conducts
+GUARDED = {"sense", "senseb", "ramp", "mem", "vg", "db", "d0", "d1", "d2"}
 
 
 def snap(value):
@@ -208,13 +210,14 @@ class Pump:
         boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
         return sorted(boxes, key=lambda box: box.left)
 
-    def free_m4(self, target):
+    def free_m4(self, target, net):
         """Nearest free Metal4 column on the grid to target."""
         base = round(target / M4_PITCH) * M4_PITCH
+        guarded = net in GUARDED
         for step in range(400):
             for x in (base + step * M4_PITCH, base - step * M4_PITCH):
-                if all(abs(x - used) > M4_PITCH - 0.01 for used in self.m4):
-                    self.m4.append(x)
+                if all(abs(x - used) > M4_PITCH * (1 + (guarded or other)) - 0.01 for used, other in self.m4):
+                    self.m4.append((x, guarded))
                     return x
         raise RuntimeError("no free Metal4 column")
 
@@ -241,8 +244,8 @@ class Pump:
         for (size, plate, bottom), x in zip(CAPS, cap_x):
             drops.append((x + size / 2, plate))
             drops.append((x + size + 1.8, bottom))
-        for x, _ in drops:
-            self.m4.append(x)
+        for x, net in drops:
+            self.m4.append((x, net in GUARDED))
 
         # nets of each channel, with Metal4 links between channels
         channels = [{} for _ in self.rows]
@@ -260,7 +263,7 @@ class Pump:
                 continue
             spans = [(min(channels[index][net]), max(channels[index][net])) for index in present]
             low, high = max(span[0] for span in spans), min(span[1] for span in spans)
-            x = self.free_m4((low + high) / 2)
+            x = self.free_m4((low + high) / 2, net)
             for index in present:
                 channels[index][net].append(x)
             links.append((x, net, present))
