@@ -224,7 +224,7 @@ class Pump:
     def draw(self):
         canvas = self.canvas
 
-        # rows from the bottom: copies, steering and logic, pmos, ramp and trip
+        # rows from the bottom: copies, steering and trim drive, pmos, rst logic with trip and ramp
         self.rows = [Row(self, copy_row(), False), Row(self, steering_row(), False),
                      Row(self, pmos_row(), True), Row(self, ramp_row(), False)]
         rows = self.rows
@@ -294,7 +294,7 @@ class Pump:
             for y in ys:
                 canvas.box("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-        cap_y = round((ceiling + 1.5) / 0.005) * 0.005
+        cap_y = snap(ceiling + 1.5)
         for (size, plate, bottom), x in zip(CAPS, cap_x):
             self.capacitor(size, x, cap_y, track_y[-1][plate], track_y[-1][bottom])
 

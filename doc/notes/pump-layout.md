@@ -59,6 +59,8 @@ Figures of `signoff sim signoff/dabra.toml pump --corner CORNER --out build/pump
 | charge_const_fc | 0.013 | -0.138 | -0.029 | -0.159 | -0.011 | -0.105 |
 | oneshot_ua | 0.30 | 2.43 | 0.26 | 1.74 | 0.41 | 2.86 |
 
+The conveyor loop sees the drawn vg and pd. `signoff sim signoff/dabra.toml stability --corner CORNER` gives a phase margin of 51.8 degrees at tt (55.8 on the schematic) and 55.6 at fast (57.6). At slow the bench's unity-gain measure fails on the schematic and the extracted pump alike.
+
 ## Failures met
 
 The first extracted pump left trim bit 0 without effect at fast (tau_p equal at codes 0 and 1, 4 and 5, 6 and 7 in the pump bench). The run bus and its Metal4 link coupled 2.0 fF onto d0, so each rising edge of run lifted d0 above mem, and the copy's 27 nA needed most of the interval to pull it back before the mem switch conducted. The copy drains and vg now keep an empty track and an empty Metal4 column on each side, which cut the d0 wiring from 8.5 to 4.9 fF and its coupling to run to under 0.1 fF.
