@@ -40,8 +40,8 @@ xmc vloc vssa cap_cmim w=5u l=5u
 
 * ramp, preset to vdda by rst
 * the starving current is steered, never cut, so its drain and vloc stay put
-* 3.6 times the diode, about 45 nA, sets T_p near 47 ns
-xrsc rn vloc vssa vssa sg13_lv_nmos w=1.8u l=4u
+* 7.2 times the diode, about 90 nA, sets T_p near 41 ns on the drawn ramp, whose wiring doubles its capacitance
+xrsc rn vloc vssa vssa sg13_lv_nmos w=3.6u l=4u
 xrsa ramp run rn vssa sg13_lv_nmos w=0.15u l=0.13u
 xrsb vdda dumpb rn vssa sg13_lv_nmos w=0.15u l=0.13u
 xrcl ramp rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u

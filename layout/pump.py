@@ -93,7 +93,7 @@ def ramp_row():
             nmos(0.15, 0.13, "vdda", "rn", "dumpb"),
             ("ptap1", "vssa"),
             nmos(1.0, 4.0, "sld", "vssa", "vloc"),
-            nmos(1.8, 4.0, "rn", "vssa", "vloc"),
+            nmos(3.6, 4.0, "rn", "vssa", "vloc"),
             nmos(1.0, 8.0, "vloc", "vssa", "vloc"),
             ("ptap1", "vssa")]
 

@@ -65,8 +65,22 @@ The conveyor loop sees the drawn vg and pd. `signoff sim signoff/dabra.toml stab
 
 The first extracted pump left trim bit 0 without effect at fast (tau_p equal at codes 0 and 1, 4 and 5, 6 and 7 in the pump bench). The run bus and its Metal4 link coupled 2.0 fF onto d0, so each rising edge of run lifted d0 above mem, and the copy's 27 nA needed most of the interval to pull it back before the mem switch conducted. The copy drains and vg now keep an empty track and an empty Metal4 column on each side, which cut the d0 wiring from 8.5 to 4.9 fF and its coupling to run to under 0.1 fF.
 
-The drawn pump interval is about twice the schematic one, and this is not solved. The ramp node carries only about 5 fF of its own, so the interval follows every femtofarad of wiring on it. With a 5 fF test capacitor added to the schematic, T_p at tt went from 44.7 ns to 82.3 ns on ramp, 51.3 ns on sense and 45.7 ns on senseb (`signoff sim signoff/nc_pump.toml pump_cell --corner tt --schematic`). Magic also gives a cap_cmim's top plate wiring to its bottom plate (1.0 fF on a 4.2 um2 membrane unit), so even the shortest routing leaves the drawn interval well above the schematic one. At slow the drawn interval is longer than the 89.6 ns period of the bench's 875 nA run, so the next reset cuts it and pump_ratio reads 49%. The one-shot must be re-centred on the drawn ramp, for example with a stronger starving current, before the extracted pump can meet pump_step and pump_ratio.
+The drawn pump interval is about twice the schematic one, and this is not solved. The ramp node carries only about 5 fF of its own, so the interval follows every femtofarad of wiring on it. With a 5 fF test capacitor added to the schematic, T_p at tt went from 44.7 ns to 82.3 ns on ramp, 51.3 ns on sense and 45.7 ns on senseb (`signoff sim signoff/nc_pump.toml pump_cell --corner tt --schematic`). Magic also gives a cap_cmim's top plate wiring to its bottom plate (1.0 fF on a 4.2 um2 membrane unit), so even the shortest routing leaves the drawn interval well above the schematic one. At slow the drawn interval is longer than the 89.6 ns period of the bench's 875 nA run, so the next reset cuts it and pump_ratio reads 49%. The starving device xrsc was then doubled to w=3.6u, which re-centres the one-shot on the drawn ramp (table below).
 
 The schematic misses pump_ratio at slow as well (2.50%), and did so with the former 5 fF loads on sense and senseb (4.41%, same command on the previous cells/nc_pump.spice).
 
 The supply charge of the one-shot and steering drive (oneshot_ua) is six to eight times the schematic figure, mostly from the wiring of run (37.6 fF), dumpb (22.2 fF) and the trim drive lines swinging at every pulse.
+
+## Re-centred one-shot
+
+With xrsc at w=3.6u the extracted pump gives the figures below (`signoff sim signoff/dabra.toml pump --corner CORNER --samples 0` with the drawn pump). The drawn cell still passes `signoff run signoff/nc_pump.toml`.
+
+| Figure | tt | slow |
+|---|---|---|
+| tp_ns | 40.91 | 48.42 |
+| tau_ns code 0, 4, 7 | 5.53, 8.74, 11.49 | 6.38, 10.19, 13.16 |
+| step_min_ns | 0.514 | 0.667 |
+| tau_change_pct | 0.06 | 0.76 |
+| oneshot_ua | 2.30 | 2.05 |
+
+The supply charge of the drawn one-shot and steering drive stays near 2 uA at 875 nA, against 0.3 uA on the schematic, because run, dumpb and the trim drive lines carry about 80 fF of wiring that swings at every pulse. At 1 uA that adds about 2.4 uW to the analog power. A compact placement of the logic, with run and dumpb kept short, is the fix.
