@@ -8,10 +8,10 @@ xreset mem spike rst vbn vbp vdda vssa nc_reset
 xpump pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa nc_pump
 
 * estimated wire loads
-* membrane route to the neuron, reset, conveyor and pump; the membrane's own wiring is in its layout
+* membrane route between the cells; the wiring inside the drawn cells is in their layouts
 cwmem mem vssa 5f
-* gate line across the pump row
-cwvg vg vssa 4f
+* gate line from the conveyor to the pump; the pump's own wiring is in its layout
+cwvg vg vssa 2f
 * photodiode route from the pad ring
 cwpd pd vssa 20f
 * spike to the counter and reset

@@ -5,6 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import pump  # noqa: E402
 from canvas import LAYERS, Canvas  # noqa: E402
 
 
@@ -296,7 +297,6 @@ def main():
     membrane.buses()
     membrane.save()
 
-    import pump
     pump.draw()
 
 
