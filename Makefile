@@ -12,9 +12,9 @@ rtl: build/rtl/dabra_ctrl_cosim.vvp
 build/rtl/dabra_ctrl_cosim.vvp: rtl/dabra_ctrl.sv rtl/dabra_ctrl_cosim.sv rtl/build.sh
 	bash rtl/build.sh
 
-layout: build/layout/nc_membrane.gds
+layout: build/layout/nc_membrane.gds build/layout/nc_neuron.gds build/layout/nc_reset.gds
 
-build/layout/nc_membrane.gds: layout/core.py layout/canvas.py
+build/layout/nc_membrane.gds build/layout/nc_neuron.gds build/layout/nc_reset.gds: layout/core.py layout/canvas.py layout/neuron.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 convert: setup rtl layout

@@ -290,11 +290,14 @@ class Membrane:
 
 
 def main():
+    import neuron
+
     membrane = Membrane()
     membrane.capacitors()
     membrane.decode()
     membrane.buses()
     membrane.save()
+    neuron.draw()
 
 
 main()
