@@ -64,11 +64,4 @@ xwld wend vbp vdda vdda sg13_lv_pmos w=2u l=2u ng=2
 xwpc wend spike vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xdnp done wend vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xdnn done wend vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-
-* wire loads
-cwdet det vssa 1f
-cwsense sense vssa 1f
-cwtrip trip vssa 1f
-cwq q vssa 1f
-cwqb qb vssa 1f
 .ends

@@ -33,7 +33,4 @@ xrp rst idle vdda vdda sg13_lv_pmos w=1u l=0.13u
 xrn rst idle vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xdp rstd rst vdda vdda sg13_lv_pmos w=2u l=0.13u
 xdn rstd rst vssa vssa sg13_lv_nmos w=1u l=0.13u
-
-* wire load
-cramp ramp vssa 0.5f
 .ends
