@@ -4,7 +4,7 @@ from canvas import LAYERS, Canvas
 
 # row and channel geometry, um
 GAP = 0.8
-PITCH = 0.6
+PITCH = 0.5
 TRACK = 0.24
 CLEAR = 0.5
 RAIL = 0.6
@@ -26,6 +26,7 @@ class Item:
         self.x = 0.0
         self.cell = None
         self.pin_y = {}
+        self.down = set()
 
 
 class Rows:
@@ -39,6 +40,9 @@ class Rows:
         self.extra = {}
         self.tracks = {}
         self.landings = {}
+        self.high = set()
+        self.low = set()
+        self.labels = {}
 
     # geometry of a PCell in its own coordinates
     def local(self, cell, layer):
@@ -97,9 +101,9 @@ class Rows:
             for item in items:
                 for index, column in enumerate(item.columns if item.terminals else []):
                     net = item.terminals[index % len(item.terminals)]
-                    if net != SUPPLY[row]:
+                    if net != SUPPLY[row] and index not in item.down:
                         pins.append((net, item.x + column.center().x, row, item, index))
-                if item.gate:
+                if item.gate and "gate" not in item.down:
                     pins.append((item.gate, item.gate_x, row, item, None))
         return pins
 
@@ -123,10 +127,54 @@ class Rows:
                 if upper != lower and abs(x_upper - x_lower) < 0.45:
                     above[lower].add(upper)
 
+        # soft preferences: some nets kept next to the PMOS row, others next to the NMOS row
+        soft = {net: set(above[net]) for net in spans}
+        for net in spans:
+            for other in spans:
+                if other == net or spans[net][0] >= spans[other][1] or spans[net][1] <= spans[other][0]:
+                    continue
+                if other in self.high and net not in self.high and net not in above[other]:
+                    soft[net].add(other)
+                if net in self.low and other not in self.low and other not in above[net]:
+                    soft[net].add(other)
+        try:
+            track = self.assign(spans, soft)
+        except RuntimeError:
+            track = self.assign(spans, above)
+
+        # then each preferred net moves to the farthest free track that the hard constraints allow
+        def free(net, index):
+            for other, taken in self.tracks.items():
+                if other == net:
+                    continue
+                if taken == index and spans[other][0] - 1.0 < spans[net][1] and spans[other][1] + 1.0 > spans[net][0]:
+                    return False
+                if other in above[net] and taken >= index:
+                    return False
+                if net in above[other] and taken <= index:
+                    return False
+            return True
+
+        for net in sorted(self.low & set(spans), key=lambda net: -self.tracks[net]):
+            for index in range(track - 1, self.tracks[net], -1):
+                if free(net, index):
+                    self.tracks[net] = index
+                    break
+        for net in self.high & set(spans):
+            for index in range(0, self.tracks[net]):
+                if free(net, index):
+                    self.tracks[net] = index
+                    break
+        self.count = track
+        self.spans = spans
+        self.pin_list = pins
+
+    def assign(self, spans, above):
+        self.tracks = {}
         left = set(spans)
         track = 0
         while left:
-            done = {net for net in self.tracks}
+            done = set(self.tracks)
             ready = sorted((net for net in left if above[net] <= done), key=lambda net: spans[net][0])
             end = None
             for net in ready:
@@ -137,9 +185,7 @@ class Rows:
             if end is None:
                 raise RuntimeError(f"channel constraints form a cycle: {sorted(left)}")
             track += 1
-        self.count = track
-        self.spans = spans
-        self.pin_list = pins
+        return track
 
     # vertical positions, once the channel is known
     def arrange(self):
@@ -199,9 +245,10 @@ class Rows:
                     else:
                         pin_y = column.bottom + 0.15 if row == "top" else column.top - 0.15
                         self.via1(column.center().x, pin_y)
-                        self.riser(column.center().x, pin_y, self.track_y(net))
-                        self.land(net, column.center().x)
                         item.pin_y[index] = pin_y
+                        if index not in item.down:
+                            self.riser(column.center().x, pin_y, self.track_y(net))
+                            self.land(net, column.center().x)
                 if item.gate:
                     self.gate(item, y)
 
@@ -243,10 +290,11 @@ class Rows:
             pad_y = edge + 0.15
         self.box("cont", x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
         self.via1(x, pad_y)
-        track = self.track_y(item.gate)
-        self.riser(x, pad_y, track)
-        self.land(item.gate, x)
         item.pad_y = pad_y
+        if "gate" not in item.down:
+            track = self.track_y(item.gate)
+            self.riser(x, pad_y, track)
+            self.land(item.gate, x)
 
     def land(self, net, x):
         self.landings.setdefault(net, []).append(x)
@@ -284,6 +332,8 @@ class Rows:
             elif net == "vssa":
                 x, y = self.right - 0.3, self.vssa_y - RAIL / 2
                 self.stack(x, y, ("metal1", "metal3"))
+            elif net not in self.spans:
+                x, y = self.labels[net]
             else:
                 x, y = self.spans[net][0], self.track_y(net)
             self.canvas.label(net, x, y)
@@ -299,27 +349,27 @@ def neuron_rows(rows):
     pmos, nmos = "pmos", "nmos"
 
     # detector, trip and feedback
+    rows.tap(top)
+    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "rstn"), "rst", "left")
+    rows.device(top, pmos, 3.65, 1, 1, ("vdda", "thd"), "mem", "left")
+    rows.device(top, pmos, 0.5, 0.13, 1, ("thd", "det"), "vcp")
+    rows.device(top, pmos, 0.5, 4, 1, ("vdda", "sense"), "vbp", "left")
+    rows.device(top, pmos, 0.3, 0.13, 1, ("sense", "vdda"), "rstn")
+    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "trip"), "sense", "left")
+
     rows.tap(bottom)
     rows.device(bottom, nmos, 0.15, 0.13, 1, ("vssa", "rstn"), "rst", "left")
+    rows.align(bottom, 6.6)
     snk = rows.device(bottom, nmos, 1, 0.3, 1, ("snk", "det"), "vcn", "left")
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("det", "vssa"), "rst")
-    rows.device(bottom, nmos, 1, 0.5, 1, ("snk", "sense"), "det", "left")
+    sense = rows.device(bottom, nmos, 1, 0.5, 1, ("snk", "sense"), "det", "left")
+    rows.align(bottom, rows.cursor[top] - 2.9)
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "trip"), "sense", "left")
+    rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "qb"), "trip", "left")
     rows.device(bottom, nmos, 0.5, 0.13, 1, ("mem", "fbs"), "trip", "left")
     limit = rows.device(bottom, nmos, 8, 1, 4, ("fbs", "vssa"), "vbn")
 
-    rows.tap(top)
-    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "rstn"), "rst", "left")
-    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "sense"), "rstn", "left")
-    rows.device(top, pmos, 0.5, 0.13, 1, ("det", "thd"), "vcp")
-    rows.device(top, pmos, 3.65, 1, 1, ("thd", "vdda"), "mem")
-    rows.device(top, pmos, 0.5, 4, 1, ("sense", "vdda"), "vbp")
-    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "trip"), "sense", "left")
-
     # latch and output buffer
-    rows.tap(top)
-    rows.align(bottom, rows.cursor[top] - 3.0)
-    rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "qb"), "trip", "left")
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("qb", "vssa"), "q")
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "q"), "qb", "left")
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("q", "vssa"), "done")
@@ -329,6 +379,7 @@ def neuron_rows(rows):
 
     rows.device(top, pmos, 0.6, 0.13, 1, ("vdda", "l1"), "trip", "left")
     rows.device(top, pmos, 0.6, 0.13, 1, ("l1", "qb"), "q")
+    rows.tap(top)
     rows.device(top, pmos, 0.6, 0.13, 1, ("vdda", "l3"), "done", "left")
     rows.device(top, pmos, 0.6, 0.13, 1, ("l3", "q"), "qb")
     rows.device(top, pmos, 0.6, 0.13, 1, ("vdda", "qn"), "q", "left")
@@ -347,13 +398,20 @@ def neuron_rows(rows):
     rows.device(top, pmos, 8, 0.5, 4, ("vdda", "wsrc"), "vbp")
     rows.device(top, pmos, 1, 0.13, 1, ("wsrc", "ramp"), "qn")
     rows.tap(top)
-    return snk, limit
+    return snk, sense, limit
 
 
 class Neuron(Rows):
     def __init__(self):
         super().__init__("nc_neuron")
-        self.snk, self.limit = neuron_rows(self)
+        self.cascode, self.sense, self.limit = neuron_rows(self)
+
+        # snk and vbn reach the rows from the sink array below, outside the channel
+        self.cascode.down.add(0)
+        self.sense.down.add(0)
+        self.limit.down.add("gate")
+        self.high = {"mem"}
+        self.low = {"det", "trip"}
         self.cap_x = max(self.cursor.values()) + 1.0
         self.extra["ramp"] = [self.cap_x + 1.05]
 
@@ -365,9 +423,9 @@ class Neuron(Rows):
         gates = self.local(cell, "gatpoly")
         active = self.local(cell, "activ")[0]
 
-        # the snk riser of the cascode drops over the first source column, clear of the drain straps
-        riser = self.snk.x + self.snk.columns[0].center().x
-        x = riser - columns[0].center().x
+        # the snk drops land on source columns, clear of the drain straps
+        drops = [item.x + item.columns[0].center().x for item in (self.cascode, self.sense)]
+        x = drops[0] - columns[0].center().x
         reach = max(gate.top for gate in gates) - active.top
         top = self.vssa_y - RAIL - 0.35 - reach - 0.3
         snk_y = top + reach + 0.15 + 0.6
@@ -412,15 +470,15 @@ class Neuron(Rows):
         self.via2(gate_x, vbn_y)
 
         # joins to the rows above
-        snk_pin = self.snk.pin_y[0]
-        self.riser(riser, snk_pin, snk_y)
-        self.via2(riser, snk_y)
-        vbn_pin = self.limit.pad_y
-        self.riser(self.limit.gate_x, vbn_pin, vbn_y)
+        for item, drop in zip((self.cascode, self.sense), drops):
+            self.riser(drop, item.pin_y[0], snk_y)
+            self.via2(drop, snk_y)
+        self.riser(self.limit.gate_x, self.limit.pad_y, vbn_y)
         self.via2(self.limit.gate_x, vbn_y)
-        spans = {"snk": drains + [riser], "vbn": [gate_x, self.limit.gate_x]}
+        spans = {"snk": drains + drops, "vbn": [gate_x, self.limit.gate_x]}
         for net, y in (("snk", snk_y), ("vbn", vbn_y)):
             self.box("metal3", min(spans[net]) - 0.3, y - TRACK / 2, max(spans[net]) + 0.3, y + TRACK / 2)
+        self.labels["vbn"] = (min(spans["vbn"]), vbn_y)
 
     # width capacitor right of the rows, top plate down to the ramp track
     def capacitor(self):
