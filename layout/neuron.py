@@ -14,6 +14,10 @@ SUPPLY = {"top": "vdda", "bottom": "vssa"}
 SINK_ROWS = 4
 SINK_PITCH = 2.2
 
+# offset of the reset's sensor NMOS from its PMOS, clear of riser conflicts
+RESET_SHIFT = 0.0
+SENSOR_SHIFT = 0.9
+
 
 class Item:
     def __init__(self, row, kind, params, terminals, gate, side):
@@ -385,26 +389,27 @@ def neuron_rows(rows):
     rows.device(top, pmos, 0.6, 0.13, 1, ("vdda", "qn"), "q", "left")
     rows.device(top, pmos, 2, 0.13, 1, ("vdda", "spike"), "qn", "left")
 
-    # width ramp and its end
+    # width ramp and its end, with the capacitor over the ramp switch
     rows.tap(top)
+    rows.device(top, pmos, 8, 0.5, 4, ("vdda", "wsrc"), "vbp")
+    switch = rows.device(top, pmos, 1, 0.13, 1, ("wsrc", "ramp"), "qn")
+    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "wend"), "spike", "left")
+    rows.device(top, pmos, 2, 2, 2, ("vdda", "wend"), "vbp")
+    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "done"), "wend", "left")
+    rows.tap(top)
+
+    rows.align(bottom, switch.x - 0.9)
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "ramp"), "qn", "left")
     rows.device(bottom, nmos, 0.3, 2, 1, ("vssa", "wend"), "ramp", "left")
     rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "done"), "wend", "left")
     rows.tap(bottom)
-
-    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "wend"), "spike", "left")
-    rows.device(top, pmos, 2, 2, 2, ("vdda", "wend"), "vbp")
-    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "done"), "wend", "left")
-    rows.device(top, pmos, 8, 0.5, 4, ("vdda", "wsrc"), "vbp")
-    rows.device(top, pmos, 1, 0.13, 1, ("wsrc", "ramp"), "qn")
-    rows.tap(top)
-    return snk, sense, limit
+    return snk, sense, limit, switch
 
 
 class Neuron(Rows):
     def __init__(self):
         super().__init__("nc_neuron")
-        self.cascode, self.sense, self.limit = neuron_rows(self)
+        self.cascode, self.sense, self.limit, self.switch = neuron_rows(self)
 
         # snk and vbn reach the rows from the sink array below, outside the channel
         self.cascode.down.add(0)
@@ -412,8 +417,6 @@ class Neuron(Rows):
         self.limit.down.add("gate")
         self.high = {"mem"}
         self.low = {"det", "trip"}
-        self.cap_x = max(self.cursor.values()) + 1.0
-        self.extra["ramp"] = [self.cap_x + 1.05]
 
     # 48 sink units as rows of twelve fingers under the vssa rail
     def sink(self):
@@ -480,11 +483,11 @@ class Neuron(Rows):
             self.box("metal3", min(spans[net]) - 0.3, y - TRACK / 2, max(spans[net]) + 0.3, y + TRACK / 2)
         self.labels["vbn"] = (min(spans["vbn"]), vbn_y)
 
-    # width capacitor right of the rows, top plate down to the ramp track
+    # width capacitor over the PMOS row, top plate down to the ramp track
     def capacitor(self):
         size = 2.1
         cell = self.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"})
-        x = self.cap_x
+        x = self.switch.x + self.switch.columns[1].center().x - size / 2
         y = self.track_y("ramp") + 1.84 + 0.3
         self.canvas.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
         plate = cell.dbbox_per_layer(self.layout.find_layer(*LAYERS["topmetal1"])).moved(x, y)
@@ -517,39 +520,38 @@ def reset_rows(rows):
     top, bottom = "top", "bottom"
     pmos, nmos = "pmos", "nmos"
 
-    # switch, dummy and the drive of rstd
+    # spike complement and the starved sources
     rows.tap(top)
-    rows.device(top, pmos, 2, 0.13, 1, ("mem", "mem"), "rst", "left")
-    rows.device(top, pmos, 4, 0.13, 1, ("mem", "vdda"), "rstd")
-    rows.device(top, pmos, 2, 0.13, 1, ("rstd", "vdda"), "rst")
-
+    rows.device(top, pmos, 0.5, 0.13, 1, ("vdda", "spiken"), "spike", "left")
+    rows.device(top, pmos, 2, 2, 2, ("vdda", "sld"), "vbp", "left")
+    rows.device(top, pmos, 8, 0.5, 4, ("vdda", "rsrc"), "vbp", "left")
     rows.tap(bottom)
-    rows.device(bottom, nmos, 1, 0.13, 1, ("vssa", "rstd"), "rst", "left")
-    rows.device(bottom, nmos, 0.5, 0.13, 1, ("vssa", "rst"), "idle", "left")
+    rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "spiken"), "spike", "left")
+
+    # ramp and trip sensor on both sides of the sensor NMOS
+    ramp = rows.device(top, pmos, 0.5, 0.13, 1, ("rsrc", "ramp"), "spike")
+    rows.device(top, pmos, 0.3, 0.13, 1, ("ramp", "vdda"), "rst")
+    rows.device(top, pmos, 0.5, 0.13, 1, ("sld", "sense"), "rstd", "left")
+    rows.device(top, pmos, 0.5, 0.13, 1, ("sense", "vdda"), "spiken")
+    rows.align(bottom, ramp.x + RESET_SHIFT)
+    rows.device(bottom, nmos, 0.5, 0.13, 1, ("vssa", "ramp"), "spike", "left")
+    rows.device(bottom, nmos, 1, 0.13, 1, ("vssa", "sense"), "ramp", "left")
 
     # rst = spike or sense
-    rows.device(top, pmos, 1, 0.13, 1, ("vdda", "rst"), "idle", "left")
-    rows.device(top, pmos, 1, 0.13, 1, ("idle", "nor1"), "sense")
+    rows.device(top, pmos, 1, 0.13, 1, ("idle", "nor1"), "sense", "left")
     rows.device(top, pmos, 1, 0.13, 1, ("nor1", "vdda"), "spike")
-    rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "idle"), "spike", "left")
-    rows.device(bottom, nmos, 0.3, 0.13, 1, ("idle", "vssa"), "sense")
+    rows.device(top, pmos, 1, 0.13, 1, ("vdda", "rst"), "idle", "left")
+    rows.align(bottom, rows.cursor[bottom] + SENSOR_SHIFT)
+    rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "idle"), "sense", "left")
+    rows.device(bottom, nmos, 0.3, 0.13, 1, ("idle", "vssa"), "spike")
+    rows.device(bottom, nmos, 0.5, 0.13, 1, ("vssa", "rst"), "idle", "left")
 
-    # trip sensor and its starved load
-    rows.device(top, pmos, 0.5, 0.13, 1, ("vdda", "sense"), "spiken", "left")
-    rows.device(top, pmos, 0.5, 0.13, 1, ("sense", "sld"), "rstd")
-    rows.device(top, pmos, 2, 2, 2, ("vdda", "sld"), "vbp")
-    rows.device(bottom, nmos, 1, 0.13, 1, ("sense", "vssa"), "ramp")
-
-    # ramp, its source and clamp, spike complement
-    rows.device(top, pmos, 8, 0.5, 4, ("vdda", "rsrc"), "vbp")
-    rows.device(top, pmos, 0.5, 0.13, 1, ("rsrc", "ramp"), "spike")
-    rows.device(top, pmos, 0.3, 0.13, 1, ("ramp", "vdda"), "rst")
-    rows.device(top, pmos, 0.5, 0.13, 1, ("vdda", "spiken"), "spike", "left")
+    # drive of rstd, switch and half-size dummy
+    rows.device(top, pmos, 2, 0.13, 1, ("vdda", "rstd"), "rst", "left")
+    rows.device(top, pmos, 4, 0.13, 1, ("vdda", "mem"), "rstd", "left")
+    rows.device(top, pmos, 2, 0.13, 1, ("mem", "mem"), "rst")
     rows.tap(top)
-
-    rows.align(bottom, rows.cursor[top] - 7.0)
-    rows.device(bottom, nmos, 0.5, 0.13, 1, ("ramp", "vssa"), "spike")
-    rows.device(bottom, nmos, 0.3, 0.13, 1, ("vssa", "spiken"), "spike", "left")
+    rows.device(bottom, nmos, 1, 0.13, 1, ("vssa", "rstd"), "rst", "left")
     rows.tap(bottom)
 
 
