@@ -46,6 +46,7 @@ class Rows:
         self.landings = {}
         self.high = set()
         self.low = set()
+        self.apart = set()
         self.labels = {}
 
     # geometry of a PCell in its own coordinates
@@ -157,7 +158,7 @@ class Rows:
                     return False
                 if net in above[other] and taken <= index:
                     return False
-            return True
+            return not self.beside(net, index, spans)
 
         for net in sorted(self.low & set(spans), key=lambda net: -self.tracks[net]):
             for index in range(track - 1, self.tracks[net], -1):
@@ -173,6 +174,14 @@ class Rows:
         self.spans = spans
         self.pin_list = pins
 
+    def beside(self, net, index, spans):
+        """True if a net kept apart from this one overlaps it on a neighbouring track."""
+        for other, taken in self.tracks.items():
+            if abs(taken - index) == 1 and frozenset((net, other)) in self.apart:
+                if spans[other][0] < spans[net][1] and spans[other][1] > spans[net][0]:
+                    return True
+        return False
+
     def assign(self, spans, above):
         self.tracks = {}
         left = set(spans)
@@ -181,12 +190,16 @@ class Rows:
             done = set(self.tracks)
             ready = sorted((net for net in left if above[net] <= done), key=lambda net: spans[net][0])
             end = None
+            kept = False
             for net in ready:
+                if self.beside(net, track, spans):
+                    kept = True
+                    continue
                 if end is None or spans[net][0] > end + 1.0:
                     self.tracks[net] = track
                     end = spans[net][1]
                     left.discard(net)
-            if end is None:
+            if end is None and not kept:
                 raise RuntimeError(f"channel constraints form a cycle: {sorted(left)}")
             track += 1
         return track
@@ -393,9 +406,9 @@ def neuron_rows(rows):
     rows.tap(top)
     rows.device(top, pmos, 8, 0.5, 4, ("vdda", "wsrc"), "vbp")
     switch = rows.device(top, pmos, 1, 0.13, 1, ("wsrc", "ramp"), "qn")
-    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "wend"), "spike", "left")
-    rows.device(top, pmos, 2, 2, 2, ("vdda", "wend"), "vbp")
     rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "done"), "wend", "left")
+    rows.device(top, pmos, 0.3, 0.13, 1, ("vdda", "wend"), "spike", "left")
+    rows.device(top, pmos, 2, 2, 2, ("vdda", "wend"), "vbp", "left")
     rows.tap(top)
 
     rows.align(bottom, switch.x - 0.9)
@@ -417,6 +430,9 @@ class Neuron(Rows):
         self.limit.down.add("gate")
         self.high = {"mem"}
         self.low = {"det", "trip"}
+
+        # the latch's two nodes on neighbouring tracks would couple by a few fF
+        self.apart = {frozenset(("q", "qb"))}
 
     # 48 sink units as rows of twelve fingers under the vssa rail
     def sink(self):
