@@ -431,8 +431,11 @@ class Neuron(Rows):
         self.high = {"mem"}
         self.low = {"det", "trip"}
 
-        # the latch's two nodes on neighbouring tracks would couple by a few fF
+        # neighbouring tracks couple by a few fF: the latch's two nodes, and mem with nets that switch,
+        # whose kicks on mem read as a threshold error at the slowest slopes
         self.apart = {frozenset(("q", "qb"))}
+        for net in ("rst", "rstn", "trip", "fbs", "l1", "qb", "q", "sense", "det"):
+            self.apart.add(frozenset(("mem", net)))
 
     # 48 sink units as rows of twelve fingers under the vssa rail
     def sink(self):
