@@ -31,6 +31,7 @@ class Item:
         self.cell = None
         self.pin_y = {}
         self.down = set()
+        self.up = False
 
 
 class Rows:
@@ -48,6 +49,7 @@ class Rows:
         self.low = set()
         self.apart = set()
         self.labels = {}
+        self.overhead = {}
 
     # geometry of a PCell in its own coordinates
     def local(self, cell, layer):
@@ -108,7 +110,7 @@ class Rows:
                     net = item.terminals[index % len(item.terminals)]
                     if net != SUPPLY[row] and index not in item.down:
                         pins.append((net, item.x + column.center().x, row, item, index))
-                if item.gate and "gate" not in item.down:
+                if item.gate and "gate" not in item.down and not item.up:
                     pins.append((item.gate, item.gate_x, row, item, None))
         return pins
 
@@ -276,6 +278,10 @@ class Rows:
         self.box("metal1", left, self.vdda_y, right, self.vdda_y + RAIL)
         self.box("metal1", left, self.vssa_y - RAIL, right, self.vssa_y)
         self.vias()
+        for net, xs in self.overhead.items():
+            line = self.vdda_y + RAIL + 0.5
+            self.box("metal3", min(xs) - 0.3, line - TRACK / 2, max(xs) + 0.3, line + TRACK / 2)
+            self.labels[net] = (min(xs), line)
 
         # the shared well stays under 3 um tall, or the deck generates a buried layer that clips the taps'
         wells = [item for item in self.items["top"]]
@@ -308,7 +314,12 @@ class Rows:
         self.box("cont", x - 0.08, pad_y - 0.08, x + 0.08, pad_y + 0.08)
         self.via1(x, pad_y)
         item.pad_y = pad_y
-        if "gate" not in item.down:
+        if item.up:
+            line = self.vdda_y + RAIL + 0.5
+            self.riser(x, pad_y, line)
+            self.via2(x, line)
+            self.overhead.setdefault(item.gate, []).append(x)
+        elif "gate" not in item.down:
             track = self.track_y(item.gate)
             self.riser(x, pad_y, track)
             self.land(item.gate, x)
@@ -428,12 +439,17 @@ class Neuron(Rows):
         self.cascode.down.add(0)
         self.sense.down.add(0)
         self.limit.down.add("gate")
+
+        # vbp runs over the vdda rail, because in the channel every switching net beside it kicked it
+        for item in self.items["top"]:
+            if item.gate == "vbp":
+                item.up = True
         self.high = {"mem"}
         self.low = {"det", "trip"}
 
-        # neighbouring tracks couple by a few fF: the latch's two nodes, and mem with nets that switch,
-        # whose kicks on mem read as a threshold error at the slowest slopes
-        self.apart = {frozenset(("q", "qb"))}
+        # neighbouring tracks couple by a few fF: the latch's two nodes, the buffer's input and output,
+        # and mem with nets that switch, whose kicks on mem read as a threshold error at the slowest slopes
+        self.apart = {frozenset(("q", "qb")), frozenset(("qn", "spike"))}
         for net in ("rst", "rstn", "trip", "fbs", "l1", "qb", "q", "sense", "det"):
             self.apart.add(frozenset(("mem", net)))
 
