@@ -38,8 +38,9 @@ cspike spike vssa 5f
 tran 0.02n 400n
 let level = v(vdda)[0] / 2
 let drop = v(vdda) - v(mem)
-meas tran trise when v(spike)=$&level rise=1
-meas tran tfall when v(spike)=$&level fall=1
+* a latch that powers up set fires once before the release, so edges are taken after it
+meas tran trise when v(spike)=$&level rise=1 td=41n
+meas tran tfall when v(spike)=$&level fall=1 td=$&trise
 meas tran droptrip find drop at=$&trise
 let spike_high_ns = (tfall - trise) * 1e9
 let trip_drop_mv = droptrip * 1e3

@@ -31,10 +31,11 @@ crst rst vssa 3f
 .control
 tran 0.01n 130n
 let level = v(vdda)[0] / 2
-meas tran spikefall when v(spike)=$&level fall=1
-meas tran rstrise when v(rst)=$&level rise=1
-meas tran rstfall when v(rst)=$&level fall=1
-meas tran spikerise when v(spike)=$&level rise=1
+* edges after the power-up settling
+meas tran spikerise when v(spike)=$&level rise=1 td=90n
+meas tran spikefall when v(spike)=$&level fall=1 td=90n
+meas tran rstrise when v(rst)=$&level rise=1 td=90n
+meas tran rstfall when v(rst)=$&level fall=1 td=$&spikerise
 let hold_ns = (rstfall - spikefall) * 1e9
 let rst_delay_ns = (rstrise - spikerise) * 1e9
 echo "hold_ns = $&hold_ns"
