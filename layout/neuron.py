@@ -6,7 +6,6 @@ from canvas import LAYERS, Canvas
 GAP = 0.8
 PITCH = 0.5
 TRACK = 0.24
-CLEAR = 0.5
 RAIL = 0.6
 SUPPLY = {"top": "vdda", "bottom": "vssa"}
 
@@ -14,7 +13,7 @@ SUPPLY = {"top": "vdda", "bottom": "vssa"}
 SINK_ROWS = 4
 SINK_PITCH = 2.2
 
-# offset of the reset's sensor NMOS from its PMOS, clear of riser conflicts
+# NMOS offsets in nc_reset, set where the channel constraints close without a cycle
 RESET_SHIFT = 0.0
 SENSOR_SHIFT = 0.9
 
@@ -174,7 +173,6 @@ class Rows:
                     break
         self.count = track
         self.spans = spans
-        self.pin_list = pins
 
     def beside(self, net, index, spans):
         """True if a net kept apart from this one overlaps it on a neighbouring track."""
@@ -284,7 +282,7 @@ class Rows:
             self.labels[net] = (min(xs), line)
 
         # the shared well stays under 3 um tall, or the deck generates a buried layer that clips the taps'
-        wells = [item for item in self.items["top"]]
+        wells = self.items["top"]
         well_left = min(item.x + item.active.left for item in wells) - 0.31
         well_right = max(item.x + item.active.right for item in wells) + 0.31
         well_top = self.top_base + min(max(self.height(item) for item in wells), 2.0) + 0.31
