@@ -5,6 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import neuron  # noqa: E402
 import pump  # noqa: E402
 from canvas import LAYERS, Canvas  # noqa: E402
 
@@ -297,6 +298,7 @@ def main():
     membrane.buses()
     membrane.save()
 
+    neuron.draw()
     pump.draw()
 
 
