@@ -514,26 +514,36 @@ def post_power(folder, settle=2.2e-6):
     report("code_1u", WINDOW * (len(times) - 1) / (times[-1] - times[0]))
 
 
+def edge_file(time, voltage, threshold, delay=100e-12):
+    """d_source input of a pulse train: its state from time 0 and at each crossing, delay late."""
+    rises, falls = edges(time, voltage, threshold)
+    events = sorted([(moment + delay, "1s") for moment in rises] + [(moment + delay, "0s") for moment in falls])
+    lines = ["0 0s"] + [f"{moment:.6e} {state}" for moment, state in events]
+    return "\n".join(lines) + "\n"
+
+
 def post_convert(folder, latency=2, cycles=20):
     """Latched codes of dabra_ctrl and the pulses on spike in the windows it sampled."""
-    path = Path(folder) / "convert.txt"
+    folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    time, (spike, clock, strobe, *bits) = read_waveforms(path)
+    time, (spike, _) = read_waveforms(folder / "convert.txt")
+    spikes = pulse_times(time, spike, vdd / 2)
+    path = folder / "control.txt"
+    logic_time, (clock, strobe, *bits) = read_waveforms(path)
     if len(bits) != 8:
         raise ValueError(f"{path}: {len(bits)} code bits, expected 8")
-    spikes = pulse_times(time, spike, vdd / 2)
-    edges = pulse_times(time, clock, float(np.max(clock)) / 2)
-    strobes = pulse_times(time, strobe, 0.5)
+    clock_edges = pulse_times(logic_time, clock, float(np.max(clock)) / 2)
+    strobes = pulse_times(logic_time, strobe, 0.5)
     if len(strobes) == 0:
         raise ValueError("dabra_ctrl never raised valid")
     for index, moment in enumerate(strobes):
-        sample = min(np.searchsorted(time, moment + 0.2e-6), len(time) - 1)
+        sample = min(np.searchsorted(logic_time, moment + 0.2e-6), len(logic_time) - 1)
         latched = sum(int(bits[k][sample] > 0.5) << k for k in range(8))
-        edge = np.searchsorted(edges, moment) - 1
+        edge = np.searchsorted(clock_edges, moment) - 1
         first, last = edge - latency - cycles, edge - latency
         if first < 0:
             raise ValueError(f"window {index} starts before the first clock edge")
-        start, stop = edges[first], edges[last]
+        start, stop = clock_edges[first], clock_edges[last]
         report(f"code_window{index}", latched)
         report(f"pulses_window{index}", pulses_between(spikes, start, stop))
         report(f"code_fraction_window{index}", code(spikes, start, stop))
@@ -555,11 +565,19 @@ def run_bench_deck(part, name, setting=None):
 
 
 def convert(part):
+    """The trimmed core at 500 nA, then dabra_ctrl on its spike_clock train."""
     codes, _ = trim_search(part)
-    run_bench_deck(part, "convert", Setting(trim=codes.pump, gain=codes.gain))
+    output = run_ngspice(part.folder, part.deck("convert", Setting(trim=codes.pump, gain=codes.gain), {}), "convert")
+    time, (_, clock_train) = read_waveforms(part.folder / "convert.txt")
+    (part.folder / "spike_edges.txt").write_text(edge_file(time, clock_train, float(os.environ.get("SIGNOFF_VDDD", part.vdd)) / 2))
+    output += run_ngspice(part.folder, bench_deck(part, "control"), "control")
+    for line in output.splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+    post_convert(part.folder)
 
 
-POSTS = {"startup": post_startup, "power": post_power, "convert": post_convert}
+POSTS = {"startup": post_startup, "power": post_power}
 
 
 def report_cpu():

@@ -14,3 +14,9 @@ The benches were cut down as follows:
 | levels after the first settle for 0.5 us instead of 1 us, because the core has already started | 356 to 263 s for a midpoint run at tt, with the first level planned too |
 
 The first level keeps 1 us of settling and the length planned for the slowest gain, because at fast the core takes about 3 us from its operating point to its first pulse. With 0.5 us, or with the first level planned from the charge, a fit at fast had only 3 or 4 settled pulses at 125 nA, which failed the search.
+
+## XSPICE elements in a core deck
+
+The convert deck ran the core, the input bridges and dabra_ctrl in one transient, and did not finish within 30 minutes at tt on its own (`signoff sim signoff/dabra.toml convert --corner tt --samples 0`). On 2.5 us copies of that deck at tt, the core alone took 54.6 s of CPU, the core with only the spike bridge 90.4 s, with only the clock and reset bridge 97.6 s, and with both bridges 98.5 s; the d_cosim instance added 4% on a 5 us copy. Any XSPICE element doubles the time points around each pulse (26,132 against 13,592 within 100 ns of the 12 pulses), whatever node it reads, so the cause lies in how ngspice steps a circuit that holds event-driven elements, not in the bridges' own breakpoints.
+
+dabra_ctrl has no path back into the core, so the convert bench now runs the core first, with no XSPICE element, and then benches/control.sp, in which a d_source replays the spike_clock edges 100 ps late, as the input bridge delayed them, into the same d_cosim instance. The control deck takes about 2 s.
