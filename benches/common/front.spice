@@ -37,6 +37,6 @@ xspikebuffer spike_clock spike vddd vssa sg13g2_buf_4
 * the spike and reset loop has an unstable equilibrium that the solver finds first, so the idle
 * levels of its nodes are held while the operating point is solved and released at the start
 .ic v(xcore.mem)={vdd} v(spike)=0 v(xcore.rst)=0
-* with the drawn neuron and reset the operating point at slow also fails unless the reset's ramp
-* and sensor are held high, which starts the part in its reset for the first few nanoseconds
+* with the drawn neuron and reset the operating point at slow fails unless the reset's ramp and
+* sensor are held high as well
 .ic v(xcore.xreset.idle)={vdd} v(xcore.xreset.sense)={vdd} v(xcore.xreset.ramp)={vdd}
