@@ -1,7 +1,7 @@
 dabra core at up to four input levels
 .param iin1=500n iin2=500n iin3=500n iin4=500n end1=20u end2=40u end3=60u tstop=21.4u
 .param iref=100n tstep=100n trim=4 gain=8 ripple=0
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 rshunt=1e12
 .include benches/common/supply.spice
 .include benches/common/front.spice
 

@@ -2,10 +2,12 @@
 .subckt nc_pump pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa
 
 * copies of the common-gate unit
-xcb db vg pd vssa sg13_lv_nmos w=1.05u l=0.13u ng=7
-xc0 d0 vg pd vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
-xc1 d1 vg pd vssa sg13_lv_nmos w=0.3u l=0.13u ng=2
-xc2 d2 vg pd vssa sg13_lv_nmos w=0.6u l=0.13u ng=4
+* steps of two units, so that the span of 5 to 19 units holds the lost time of the slow corner
+* as well as that of the fast corner
+xcb db vg pd vssa sg13_lv_nmos w=0.75u l=0.13u ng=5
+xc0 d0 vg pd vssa sg13_lv_nmos w=0.3u l=0.13u ng=2
+xc1 d1 vg pd vssa sg13_lv_nmos w=0.6u l=0.13u ng=4
+xc2 d2 vg pd vssa sg13_lv_nmos w=1.2u l=0.13u ng=8
 
 * steering pairs
 * nmos pairs with their sources on the copy drain, so that drain sits one gate drop below vdda
@@ -40,8 +42,8 @@ xmc vloc vssa cap_cmim w=5u l=5u
 
 * ramp, preset to vdda by rst
 * the starving current is steered, never cut, so its drain and vloc stay put
-* 7.2 times the diode, about 90 nA, sets T_p near 41 ns on the drawn ramp, whose wiring doubles its capacitance
-xrsc rn vloc vssa vssa sg13_lv_nmos w=3.6u l=4u
+* 6 times the diode, about 75 nA, sets T_p near 47 ns on the drawn ramp, whose wiring doubles its capacitance
+xrsc rn vloc vssa vssa sg13_lv_nmos w=3u l=4u
 xrsa ramp run rn vssa sg13_lv_nmos w=0.15u l=0.13u
 xrsb vdda dumpb rn vssa sg13_lv_nmos w=0.15u l=0.13u
 xrcl ramp rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u

@@ -16,8 +16,9 @@ CEILING = 236
 MEMBRANE_BASE_FF = 135.0
 MEMBRANE_UNIT_FF = 9.5
 
-# pump copies and common-gate fingers
-PUMP_BASE = 7
+# pump copies, units per pump code and common-gate fingers
+PUMP_BASE = 5
+PUMP_UNIT = 2
 COMMON_GATE = 50
 
 
@@ -113,10 +114,10 @@ def choose_gain(charge, offset, measured_at=GAIN_NOMINAL, per_code=None, floor=F
 
 
 def pump_step(interval):
-    """tau_p added by one unit copy: T_p over the common-gate fingers."""
+    """tau_p added by one pump code: its units' share of T_p against the common-gate fingers."""
     if not interval > 0:
         raise ValueError(f"pump interval {interval} is not positive")
-    return interval / COMMON_GATE
+    return PUMP_UNIT * interval / COMMON_GATE
 
 
 def residual_at(residual, step, code, measured_at=PUMP_NOMINAL):

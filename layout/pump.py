@@ -8,9 +8,8 @@ DEVICE_GAP = 0.8
 M4_PITCH = 0.5
 
 # copy row from left to right: b the base copy, 0 to 2 the trim copies, x a dummy on vssa
-# a lone unit can only sit on the centre slot of an odd row, so three inner dummies (deviations
-# -2, -1 and +3) make the interior odd and leave every copy's centroid exactly on the centre slot
-COPIES = "xb21b2bxx0bbx2b12bx"
+# the base copy holds the centre slot and every group sits in pairs about it
+COPIES = "x2b120b212b212b021b2x"
 DRAIN = {"b": "db", "0": "d0", "1": "d1", "2": "d2"}
 
 PORTS = ["pd", "vg", "mem", "rst", "trim0", "trim1", "trim2", "vbn", "vbp", "vdda", "vssa"]
@@ -93,7 +92,7 @@ def ramp_row():
             nmos(0.15, 0.13, "vdda", "rn", "dumpb"),
             ("ptap1", "vssa"),
             nmos(1.0, 4.0, "sld", "vssa", "vloc"),
-            nmos(3.6, 4.0, "rn", "vssa", "vloc"),
+            nmos(3.0, 4.0, "rn", "vssa", "vloc"),
             nmos(1.0, 8.0, "vloc", "vssa", "vloc"),
             ("ptap1", "vssa")]
 

@@ -128,9 +128,9 @@ def test_membrane_refuses_a_code_outside_the_span():
 
 # pump code
 
-def test_pump_step_is_the_interval_over_fifty_fingers():
-    assert pump_step(32e-9) == pytest.approx(0.64e-9)
-    assert pump_step(42e-9) == pytest.approx(0.84e-9)
+def test_pump_step_is_two_units_of_the_interval_over_fifty_fingers():
+    assert pump_step(32e-9) == pytest.approx(1.28e-9)
+    assert pump_step(42e-9) == pytest.approx(1.68e-9)
     with pytest.raises(ValueError):
         pump_step(0.0)
 
