@@ -28,9 +28,9 @@ FIT_CURRENTS = (125e-9, 500e-9, 875e-9)
 LSB_CURRENT = 1e-6 / 255
 LEVELS = 4
 
-# a 1 uA code of 160 is the lowest gain that an untrimmed part reaches, so level lengths
-# planned with it hold the wanted number of periods at every corner
-SLOWEST_FULL_SCALE_CODE = 160
+# the drawn slow part reads about 147 at 1 uA untrimmed, so level lengths planned for 135 hold the
+# wanted number of periods at every corner
+SLOWEST_FULL_SCALE_CODE = 135
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PARAMETER = re.compile(r"(?<![\w.])([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
