@@ -288,12 +288,12 @@ def planned_period(fit, gain, margin=1.2):
     return period
 
 
-def revise(first, confirm, gain, pump, step, tolerance=1.5):
+def revise(first, confirm, gain, pump, step, floor=1e-9):
     """Codes after the confirming fit.
 
     The gain code is revised where the drawn membrane ratios missed the full scale. The pump code is
-    revised only where the residual is beyond 1.5 steps, because the residual of a fit moves by about
-    a step from noise alone, while a gain change at slow moves the lost time by two steps or more.
+    revised where the residual is beyond half a step, so that another code is nearer zero, and beyond
+    1 ns, because the residual of a fit has been seen to move by about 1 ns between fits of one part.
     """
     revised_gain = gain
     if gain != GAIN_NOMINAL:
@@ -303,7 +303,7 @@ def revise(first, confirm, gain, pump, step, tolerance=1.5):
     elif not FLOOR <= confirm["codes"][FULL_SCALE] <= CEILING:
         revised_gain = nearest_gain(confirm["fit"].charge, confirm["fit"].offset, measured_at=gain)
     revised_pump = pump
-    if abs(confirm["fit"].residual) > tolerance * step:
+    if abs(confirm["fit"].residual) > max(step / 2, floor):
         revised_pump = nearest_pump(confirm["fit"].residual, step, measured_at=pump)
     return revised_gain, revised_pump
 

@@ -101,13 +101,17 @@ def fit_at(charge, residual, code_1u=228.0, offset=0.0):
     return {"fit": TrimFit(charge, residual, offset), "codes": {1e-6: code_1u}}
 
 
-def test_a_residual_within_one_and_a_half_steps_keeps_the_pump_code():
+def test_a_residual_within_half_a_step_or_1_ns_keeps_the_pump_code():
     first = fit_at(94e-15, 0.0)
-    for residual in (-1.4e-9, 1.4e-9):
+    for residual in (-0.9e-9, 0.9e-9):
         assert revise(first, fit_at(94e-15, residual), 8, 4, 1e-9)[1] == 4
+    assert revise(first, fit_at(94e-15, 1.6e-9), 8, 4, 3.4e-9)[1] == 4
 
 
-def test_a_residual_beyond_one_and_a_half_steps_moves_the_pump_code_its_way():
+def test_a_residual_nearer_another_code_moves_the_pump_code_its_way():
+    first = fit_at(94e-15, 0.0)
+    # the tt part of the drawn core: -1.55 ns at code 3 with 1.85 ns steps
+    assert revise(first, fit_at(94e-15, -1.55e-9), 8, 3, 1.85e-9)[1] == 2
     first = fit_at(94e-15, 0.0)
     # a positive residual is lost time not yet returned, so more copies are steered
     assert revise(first, fit_at(94e-15, 2.7e-9), 8, 4, 1e-9)[1] == 7

@@ -32,15 +32,15 @@ The cell of the neuromimetic ADC thesis (section 3.2.2) takes its threshold from
 | nc_membrane | seven fixed cap_cmim units and fifteen equal gain units switched onto mem in bits of 1, 2, 4 and 8, drawn in layout/core.py | mem gain0 gain1 gain2 gain3 vdda vssa |
 | nc_neuron | bias-derived threshold detector that regenerates through its sink, membrane pull-down after the trip, spike latch held for a ramp-timed width, cleared by rst | mem rst spike vbn vcn vbp vcp vdda vssa |
 | nc_reset | reset switch with half-size dummy, rst follows spike and holds for the refractory time | mem spike rst vbn vbp vdda vssa |
-| nc_pump | base copy of 7 fingers and trim copies of 1, 2 and 4 fingers, each steered by an nmos pair onto mem for T_p after rst and onto vdda otherwise | pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa |
+| nc_pump | base copy of 5 fingers and trim copies of 2, 4 and 8 fingers, each steered by an nmos pair onto mem for T_p after rst and onto vdda otherwise | pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa |
 | dabra_core | analog top with estimated wire loads, in cells/dabra_core.spice | pd spike iref trim0 trim1 trim2 gain0 gain1 gain2 gain3 vdda vssa |
 | dabra_ctrl | 13-bit pulse counter with Gray copy, two-flop synchroniser, 20-cycle window, saturating latch, in rtl/dabra_ctrl.sv | spike clk rst_n code[7:0] valid |
 
-The pump code n (trim2..trim0) steers (7 + n) of 64 fingers, and code 4 is the untrimmed setting. The gain code g (gain3..gain0) adds g gain units to the membrane, and code 8 is the untrimmed setting.
+The pump code n (trim2..trim0) steers 5 + 2n of the 69 fingers that share vg and pd, and code 4 is the untrimmed setting. The gain code g (gain3..gain0) adds g gain units to the membrane, and code 8 is the untrimmed setting.
 
 ## Trim
 
-A part is trimmed once, and every figure of that part is taken at its codes. One stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA and fits I T = Q + I t_res + I_os T, so that an offset current is not read as lost time. The gain code is the one whose 1 uA code, found from Q and the drawn membrane units, comes nearest 228, the middle of the 220 to 236 window. The pump code is the one nearest a zero residual t_res, found from the steps of tau_p (T_p over the 50 common-gate fingers, with T_p measured on the pump's steering gate in the same transient). A second stepped transient at the chosen codes confirms both and adds a level at 1 uA. Where it misses, the codes are revised once and a third transient confirms them: the gain code from the charge of the two fits, and the pump code where the residual is beyond 1.5 steps. Where no code qualifies, the nearest is taken and the full_scale or trim_code row fails. A part whose input is steady gives a periodic pulse train once settled, so its code (pulses in a 20 us window plus the fraction of the last interval) is 20 us over the settled period. The midpoint and supply benches take their codes that way, and the ripple and convert benches count whole 20 us windows.
+A part is trimmed once, and every figure of that part is taken at its codes. One stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA and fits I T = Q + I t_res + I_os T, so that an offset current is not read as lost time. The gain code is the one whose 1 uA code, found from Q and the drawn membrane units, comes nearest 228, the middle of the 220 to 236 window. The pump code is the one nearest a zero residual t_res, found from the steps of tau_p (T_p over the 50 common-gate fingers, with T_p measured on the pump's steering gate in the same transient). A second stepped transient at the chosen codes confirms both and adds a level at 1 uA. Where it misses, the codes are revised once and a third transient confirms them: the gain code from the charge of the two fits, and the pump code where the residual is beyond half a step and beyond 1 ns. Where no code qualifies, the nearest is taken and the full_scale or trim_code row fails. A part whose input is steady gives a periodic pulse train once settled, so its code (pulses in a 20 us window plus the fraction of the last interval) is 20 us over the settled period. The midpoint and supply benches take their codes that way, and the ripple and convert benches count whole 20 us windows.
 
 The midpoint, supply, ripple and convert benches of one part run side by side in a sign-off run, and each needs the same trim. The first one to start searches, and the others wait for its record in build/trim, which is keyed by a digest of the part's models, sample, netlist, decks and code. A failed search is recorded too, so no bench repeats it.
 
