@@ -32,3 +32,7 @@ Each run was a copy of the tt fit deck of `signoff sim signoff/dabra.toml midpoi
 | reltol=3e-4 | passes at tt with periods within 0.01% of reltol=1e-4 and 30% less CPU, but stops at 5.1 us in the fit at slow |
 
 None of the cheaper settings passed every corner, so the decks keep abstol=1e-14, chgtol=1e-18 and reltol=1e-4.
+
+## Operating point of the drawn core
+
+With nc_neuron, nc_reset and nc_pump drawn, the operating point of the window deck failed at slow (gmin and source stepping and the transient operating point all stopped with timestep too small), first in the untrimmed fit and then, with the reset's ramp and sensor held, in the confirming fit at gain 2 and pump 7 (`signoff sim signoff/dabra.toml midpoint --corner slow --samples 0`). Each cell drawn alone passed, as did the schematic core. On copies of both decks, holding more nodes of the neuron did not help, while a 1 Tohm shunt on every node (rshunt=1e12) gave an operating point in both. The shunt draws 1 pA per volt, five orders below the smallest input, so the core decks carry it together with the reset's held nodes. In the clean-clone run of this state, mismatch sample 6 still failed its operating point, so the cause inside the drawn cells is not found.
