@@ -27,6 +27,8 @@ FIT_PERIODS = 4
 FIT_CURRENTS = (125e-9, 500e-9, 875e-9)
 LSB_CURRENT = 1e-6 / 255
 LEVELS = 4
+# rst_n of the control bench rises at 1 us
+RESET_RELEASE = 1e-6
 
 # the drawn slow part reads about 147 at 1 uA untrimmed, so level lengths planned for 135 hold the
 # wanted number of periods at every corner
@@ -475,9 +477,10 @@ def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
     return max(0.0, settled_at - reached), final
 
 
-def high_and_low_times(time, voltage, threshold):
-    """Shortest high and shortest low time of a pulse train, between whole pulses."""
+def high_and_low_times(time, voltage, threshold, after=0.0):
+    """Shortest high and shortest low time of a pulse train, between whole pulses from after on."""
     rises, falls = edges(time, voltage, threshold)
+    rises, falls = rises[rises > after], falls[falls > after]
     if len(rises) < 2 or len(falls) < 2:
         raise ValueError(f"{len(rises)} rising and {len(falls)} falling edges, two of each needed")
     highs, lows = widths(rises, falls), widths(falls, rises)
@@ -547,7 +550,9 @@ def post_convert(folder, latency=2, cycles=20):
         report(f"code_window{index}", latched)
         report(f"pulses_window{index}", pulses_between(spikes, start, stop))
         report(f"code_fraction_window{index}", code(spikes, start, stop))
-    high, low = high_and_low_times(time, spike, vdd / 2)
+    # the core leaves its held operating point with a runt on spike at time 0, before dabra_ctrl
+    # leaves reset, so the widths are taken from the release of rst_n on
+    high, low = high_and_low_times(time, spike, vdd / 2, after=RESET_RELEASE)
     report("spike_high_ns", high * 1e9)
     report("spike_low_ns", low * 1e9)
     report("code_500n", latched)

@@ -195,3 +195,15 @@ def test_settled_periods_leave_out_the_next_levels_edge():
     levels = Levels.plan([500e-9, 875e-9], [3e-6, 2e-6])
     spikes = np.concatenate([0.1e-6 + np.arange(0, 3.0e-6, 0.2e-6)[:-1], [3.02e-6], 3.1e-6 + np.arange(0.1e-6, 2e-6, 0.1e-6)])
     assert settled_periods(spikes, levels)[0] == pytest.approx(0.2e-6)
+
+
+def test_high_and_low_times_leave_out_what_comes_before_the_release():
+    time = np.linspace(0, 100e-9, 100001)
+    runt = (time > 0.1e-9) & (time < 0.6e-9)
+    pulses = ((time % 20e-9) > 5e-9) & ((time % 20e-9) < 8e-9)
+    voltage = np.where(runt | pulses, 1.2, 0.0)
+    high, _ = high_and_low_times(time, voltage, 0.6)
+    assert high == pytest.approx(0.5e-9, abs=1e-11)
+    high, low = high_and_low_times(time, voltage, 0.6, after=1e-9)
+    assert high == pytest.approx(3e-9, abs=1e-11)
+    assert low == pytest.approx(17e-9, abs=1e-11)
