@@ -44,6 +44,11 @@ def read_waveforms(path):
     for index in range(1, vectors):
         if not np.array_equal(data[:, 2 * index], time):
             raise ValueError(f"{path}: the vectors do not share one time axis")
+    # steps far below the printed precision repeat a time value, and the last sample of each stands
+    if np.any(np.diff(time) < 0):
+        _check_time(time, str(path))
+    keep = np.append(np.diff(time) > 0, True)
+    data, time = data[keep], time[keep]
     _check_time(time, str(path))
     return time, [data[:, 2 * index + 1] for index in range(vectors)]
 

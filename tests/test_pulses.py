@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dabra.__main__ import main
-from dabra.pulses import code, pulse_times, pulses_between, read_waveform, shortest_spacing
+from dabra.pulses import code, pulse_times, pulses_between, read_waveform, read_waveforms, shortest_spacing
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 156.25e-9
@@ -176,3 +176,19 @@ def test_command_fails_without_bracketing_pulses(capsys, window):
 def test_command_fails_on_missing_file(tmp_path, capsys):
     assert main(["code", str(tmp_path / "absent.txt"), "--start", "0", "--stop", "1e-6"]) != 0
     assert "error" in capsys.readouterr().err
+
+
+def test_a_repeated_time_keeps_its_last_sample(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0 0\n1e-9 0.5 1e-9 1\n1e-9 0.7 1e-9 2\n2e-9 1.2 2e-9 3\n")
+    time, (first, second) = read_waveforms(path)
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(first) == [0, 0.7, 1.2]
+    assert list(second) == [0, 2, 3]
+
+
+def test_a_time_that_goes_back_still_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n2e-9 0.5\n1e-9 0.7\n")
+    with pytest.raises(ValueError, match="does not increase"):
+        read_waveforms(path)
