@@ -46,24 +46,27 @@ The midpoint, supply, ripple and convert benches of one part run side by side in
 
 ## Results
 
-The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 663670b, on 8 cores. Every figure is from the schematic with estimated wire loads, except that the membrane is its drawn layout, extracted. nc_neuron, nc_reset and nc_pump are not drawn yet. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending.
+The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 0b7dcac, on 8 cores. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Midpoint error (LSB) | 1 at tt, 1.5 | 0.06 | 1.03 | 0.02 |
-| Midpoint error in the ten mismatch samples (LSB) | 1.5 | 0.04 to 2.37, two samples over | | |
-| Code at 1 uA after trim | 220 to 236 | 235.9 | 238.0 | 228.8 |
-| Gain code, pump code | 1 to 14, 1 to 6 | 6, 2 | 3, 5 | 13, 3 |
-| Code shift between 1.08 and 1.32 V (LSB) | 1 | 1.71 | | |
-| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 1.23 | 0.74 | 0.28 |
-| Photodiode node movement, 10 nA to 1 uA (mV) | 10 | | | 6.53 worst |
-| Loop phase margin (deg) | 45 | | 47.6 worst | |
-| Start-up settling (us) | 10 | 6.62 | 5.98 | 7.19 |
-| Lost-time change, 125 to 875 nA (ns) | 1 | 1.07 | 9.10 | 4.05 |
-| Pump ratio change (%) | 2 | 1.27 | 4.41 | 1.61 |
-| Smallest pump step (ns) | 0.4 | 0.93 | 0.93 | 0.64 |
+| Latched code at 500 nA | 96 to 160 at tt, 40 to 230 | 114 | 113 | 114 |
+| Midpoint error (LSB) | 1 at tt, 1.5 | 0.14 | 0.23 | 0.04 |
+| Midpoint error in the ten mismatch samples (LSB) | 1.5 | 0.02 to 1.42 in nine, sample 6 not measured | | |
+| Code at 1 uA after trim | 220 to 236 | 226.0 | 226.1 | 228.1 |
+| Gain code, pump code | 1 to 14, 1 to 6 | 4, 2 | 1, 3 | 10, 3 |
+| Code shift between 1.08 and 1.32 V (LSB) | 1 | 0.96 | | |
+| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 0.84 | 0.11 | 0.70 |
+| Photodiode node movement, 10 nA to 1 uA (mV) | 10 | | | 6.58 worst |
+| Loop phase margin (deg) | 45 | 54.9 | no crossing at 10 nA | 50.4 |
+| Start-up settling (us) | 10 | 6.62 | 6.06 | 7.28 |
+| Analog power at 1 uA (uW) | 6 | 8.06 | | |
+| Spike high time into the clock buffer (ns) | 2 | 3.79 | 5.90 | 2.61 |
+| Lost-time change, 125 to 875 nA (ns) | 1 | 1.57 | 10.41 | 3.87 |
+| Pump ratio change (%) | 2 | 4.16 | 2.43 | 2.81 |
+| Smallest pump step (ns) | 0.4 | 0.87 | 1.15 | 1.01 |
 
-The convert and power benches did not finish within their time limits in that run, so the latched code, the spike widths and the power are not measured. The run took 195 CPU minutes. The trim chose the codes above at each corner, and the residual lost time after trim was -0.15 ns at tt, -2.66 ns at slow and -0.06 ns at fast.
+Two figures were taken from that run's own waveforms after a fault in the measurement was mended. The run measured the spike high time on a runt that the held operating point leaves at time 0, before dabra_ctrl leaves reset (0.74 ns at tt, 0.57 ns at fast), and the slow conversion stopped reading its core waveform where ngspice repeated a time value. The table gives the widths from the release of rst_n on, and the slow code from the same core waveform replayed into dabra_ctrl, as the convert bench now does. The run took 310 CPU minutes and 2665 s.
 
 ## Set-up and use
 
