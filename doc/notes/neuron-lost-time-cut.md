@@ -11,7 +11,7 @@ The lost time of a pulse is the detection delay, the spike high time and the res
 
 The membrane is restored while spike is high, so the hold after spike falls is only needed to release the detector after the membrane. With the switch the source's drain is not discharged by the ramp clamp during the spike, and its charge lifts the ramp past the sensor's level when spike falls. The hold is then 0.2 to 0.7 ns, and the ramp no longer draws current during the spike.
 
-Every node of the detector, sense, trip and latch loops carries 1 fF of wire load (det, sense, trip, q, qb). On a scratch harness at tt these loads alone lengthened the delay from 8.1 to 9.7 ns at 875 nA and from 12.4 to 15.7 ns at 125 nA.
+At that cut every node of the detector, sense, trip and latch loops carried 1 fF of estimated wire load (det, sense, trip, q, qb). The drawn cell replaced those loads with its extracted wiring (see the note on the neuron layout). On a scratch harness at tt these loads alone lengthened the delay from 8.1 to 9.7 ns at 875 nA and from 12.4 to 15.7 ns at 125 nA.
 
 ## Results
 
