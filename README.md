@@ -46,7 +46,7 @@ The midpoint, supply, ripple and convert benches of one part run side by side in
 
 ## Results
 
-The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 0b7dcac, on 8 cores. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending.
+The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 73b9398, on 8 cores, which ended SIGNOFF OPEN for dabra.toml and SIGNOFF PASS for the four drawn cells. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 0b7
 | Code shift between 1.08 and 1.32 V (LSB) | 1 | 0.96 | | |
 | Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 0.84 | 0.11 | 0.70 |
 | Photodiode node movement, 10 nA to 1 uA (mV) | 10 | | | 6.58 worst |
-| Loop phase margin (deg) | 45 | 54.9 | no crossing at 10 nA | 50.4 |
+| Loop phase margin (deg) | 45 | 50.4 | no crossing at 10 nA | 54.9 |
 | Start-up settling (us) | 10 | 6.62 | 6.06 | 7.28 |
 | Analog power at 1 uA (uW) | 6 | 8.06 | | |
 | Spike high time into the clock buffer (ns) | 2 | 3.79 | 5.90 | 2.61 |
@@ -66,7 +66,7 @@ The figures below are from one clean-clone CI run (`bash .ci/run`) of commit 0b7
 | Pump ratio change (%) | 2 | 4.16 | 2.43 | 2.81 |
 | Smallest pump step (ns) | 0.4 | 0.87 | 1.15 | 1.01 |
 
-Two figures were taken from that run's own waveforms after a fault in the measurement was mended. The run measured the spike high time on a runt that the held operating point leaves at time 0, before dabra_ctrl leaves reset (0.74 ns at tt, 0.57 ns at fast), and the slow conversion stopped reading its core waveform where ngspice repeated a time value. The table gives the widths from the release of rst_n on, and the slow code from the same core waveform replayed into dabra_ctrl, as the convert bench now does. The run took 310 CPU minutes and 2665 s.
+An earlier run of commit 0b7dcac gave the same figures, but measured the spike high time on a runt that the held operating point leaves at time 0, before dabra_ctrl leaves reset, and its slow conversion stopped where ngspice repeated a time value in its output. Both are mended. The run of 73b9398 took 352 CPU minutes and 3113 s.
 
 ## Set-up and use
 
