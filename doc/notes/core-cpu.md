@@ -20,3 +20,7 @@ The first level keeps 1 us of settling and the length planned for the slowest ga
 The convert deck ran the core, the input bridges and dabra_ctrl in one transient, and did not finish within 30 minutes at tt on its own (`signoff sim signoff/dabra.toml convert --corner tt --samples 0`). On 2.5 us copies of that deck at tt, the core alone took 54.6 s of CPU, the core with only the spike bridge 90.4 s, with only the clock and reset bridge 97.6 s, and with both bridges 98.5 s; the d_cosim instance added 4% on a 5 us copy. Any XSPICE element doubles the time points around each pulse (26,132 against 13,592 within 100 ns of the 12 pulses), whatever node it reads, so the cause lies in how ngspice steps a circuit that holds event-driven elements, not in the bridges' own breakpoints.
 
 dabra_ctrl has no path back into the core, so the convert bench now runs the core first, with no XSPICE element, and then benches/control.sp, in which a d_source replays the spike_clock edges 100 ps late, as the input bridge delayed them, into the same d_cosim instance. The control deck takes about 2 s.
+
+## Whole run with the drawn cells
+
+The clean-clone run of commit 73b9398 took 352 CPU minutes and 3113 s on 8 cores. By bench: midpoint 120 (thirteen parts, 7 to 14 minutes a search), convert 110, ripple 52, startup 30, neuron 13, power 7, the four drawn cells' own configurations 8, the rest under 10. The extracted cells cost about 1.7 times the schematic per pulse (540 s against 263 to 356 s for a midpoint run at tt), and the trim searches of the waiting benches hold job slots while they wait for the record, so the 150-minute budget is not met.
