@@ -23,4 +23,4 @@ dabra_ctrl has no path back into the core, so the convert bench now runs the cor
 
 ## Whole run with the drawn cells
 
-The clean-clone run of commit 73b9398 took 352 CPU minutes and 3113 s on 8 cores. By bench: midpoint 120 (thirteen parts, 7 to 14 minutes a search), convert 110, ripple 52, startup 30, neuron 13, power 7, the four drawn cells' own configurations 8, the rest under 10. The extracted cells cost about 1.7 times the schematic per pulse (540 s against 263 to 356 s for a midpoint run at tt), and the trim searches of the waiting benches hold job slots while they wait for the record, so the 150-minute budget is not met.
+The clean-clone run of commit 73b9398 took 352 CPU minutes and 3113 s on 8 cores. By bench: midpoint 120 (thirteen parts, 7 to 14 minutes a search), convert 110, ripple 52, startup 30, neuron 13, power 7, the four drawn cells' own configurations 8, the rest under 10. The extracted cells cost about 1.7 times the schematic per pulse (540 s against 263 to 356 s for a midpoint run at tt), so the 150-minute budget is not met. A bench that waits for a trim record holds a job slot while it waits, which lengthens the wall time but costs no CPU.
