@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dabra.pulses import code, pulse_times, pulses_between, read_waveform, read_waveforms
+from dabra.pulses import code, pulse_times, pulses_between, read_waveforms
 from dabra.trimfit import (CEILING, FLOOR, FULL_SCALE, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW,
                            Codes, choose_gain, choose_pump, fit_trim, membrane, pump_step, residual_at)
 
@@ -525,11 +525,14 @@ def edge_file(time, voltage, threshold, delay=100e-12):
     return "\n".join(lines) + "\n"
 
 
-def post_convert(folder, latency=2, cycles=20):
-    """Latched codes of dabra_ctrl and the pulses on spike in the windows it sampled."""
+def post_convert(folder, latency=2, cycles=20, core=None):
+    """Latched codes of dabra_ctrl and the pulses on spike in the windows it sampled.
+
+    core is the waveform of convert.txt where the caller has read it already.
+    """
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    time, (spike, _) = read_waveforms(folder / "convert.txt")
+    time, (spike, _) = read_waveforms(folder / "convert.txt") if core is None else core
     spikes = pulse_times(time, spike, vdd / 2)
     path = folder / "control.txt"
     logic_time, (clock, strobe, *bits) = read_waveforms(path)
@@ -559,27 +562,29 @@ def post_convert(folder, latency=2, cycles=20):
     report("windows", len(strobes))
 
 
-def run_bench_deck(part, name, setting=None):
-    """One of the project's core decks, then its measurement."""
-    text = bench_deck(part, name) if setting is None else part.deck(name, setting, {})
-    output = run_ngspice(part.folder, text, name)
+def print_figures(output):
+    """Pass on the figures that a deck printed."""
     for line in output.splitlines():
         if FIGURE.match(line):
             print(line.strip())
+
+
+def run_bench_deck(part, name, setting=None):
+    """One of the project's core decks, then its measurement."""
+    text = bench_deck(part, name) if setting is None else part.deck(name, setting, {})
+    print_figures(run_ngspice(part.folder, text, name))
     POSTS[name](part.folder)
 
 
 def convert(part):
     """The trimmed core at 500 nA, then dabra_ctrl on its spike_clock train."""
     codes, _ = trim_search(part)
-    output = run_ngspice(part.folder, part.deck("convert", Setting(trim=codes.pump, gain=codes.gain), {}), "convert")
-    time, (_, clock_train) = read_waveforms(part.folder / "convert.txt")
+    print_figures(run_ngspice(part.folder, part.deck("convert", Setting(trim=codes.pump, gain=codes.gain), {}), "convert"))
+    core = read_waveforms(part.folder / "convert.txt")
+    time, (_, clock_train) = core
     (part.folder / "spike_edges.txt").write_text(edge_file(time, clock_train, float(os.environ.get("SIGNOFF_VDDD", part.vdd)) / 2))
-    output += run_ngspice(part.folder, bench_deck(part, "control"), "control")
-    for line in output.splitlines():
-        if FIGURE.match(line):
-            print(line.strip())
-    post_convert(part.folder)
+    print_figures(run_ngspice(part.folder, bench_deck(part, "control"), "control"))
+    post_convert(part.folder, core=core)
 
 
 POSTS = {"startup": post_startup, "power": post_power}
