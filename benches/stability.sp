@@ -2,6 +2,11 @@ conveyor loop phase margin at 10 nA, 100 nA and 1 uA
 * the loop is opened in ac only, by a 0 V source that dabra.loop puts in series with the
 * booster gate in its own copy of the netlist. The booster gate is a few fF against 4.6 pF
 * on pd, so a single voltage injection gives the loop gain.
+* rshunt: at slow the drawn membrane and pump hold nodes whose only path to ground is an
+* off switch (about 1e-20 S at 0 C); without a shunt the ac matrix is ill-conditioned and
+* the 10 nA loop gain reads -49.9 dB instead of 31.8 dB. 1 Tohm on every node is 0.25 pA
+* on pd against 10 nA.
+.option rshunt=1e12
 vdd vdda 0 {vdd}
 iref vdda iref 100n
 rref vdda iref 1g

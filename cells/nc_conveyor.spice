@@ -20,8 +20,10 @@ xld1 ldc vbp vdda vdda sg13_lv_pmos w=20u l=2u ng=20
 xld2 vg vcp ldc vdda sg13_lv_pmos w=1.3u l=0.13u
 
 * lag network on vg
-* about 450 kohm and 0.39 pF: the booster keeps its dc gain for pd, and above about 1 MHz
-* the gain falls to gm times rz (about 13), which gives the 1 uA crossing its margin
-xrz vg vz vssa rppd w=0.5u l=865u
+* about 350 kohm and 0.39 pF: the booster keeps its dc gain for pd, and above about 1.2 MHz
+* the gain falls to gm times rz (about 10), which gives the 1 uA crossing its margin with the
+* drawn pump's wiring on vg (l=865u left 43 deg at slow, 1 uA; 680u balances that against
+* 100 nA at fast)
+xrz vg vz vssa rppd w=0.5u l=680u
 xcc vz vssa cap_cmim w=16u l=16u
 .ends
