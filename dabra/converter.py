@@ -18,7 +18,8 @@ from dabra.trimfit import (CEILING, FLOOR, FULL_SCALE, GAIN_NOMINAL, PUMP_CODES,
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIMS = ROOT / "build" / "trim"
-STEP_AT = 100e-9
+# the decks' photocurrent is at its first level from t=0
+STEP_AT = 0.0
 EDGE = 100e-9
 SETTLE = 1.0e-6
 # after a step between two levels the loop has already started, so less settling is needed

@@ -116,13 +116,13 @@ def test_set_params_refuses_a_name_that_no_param_line_holds():
 
 def test_levels_follow_each_other_with_their_edges_inside():
     levels = Levels.plan([125e-9, 500e-9, 875e-9], [5e-6, 2e-6, 1e-6])
-    assert levels.starts == pytest.approx([100e-9, 5.1e-6, 7.1e-6])
-    assert levels.ends == pytest.approx([5.1e-6, 7.1e-6, 8.1e-6])
+    assert levels.starts == pytest.approx([0.0, 5.0e-6, 7.0e-6])
+    assert levels.ends == pytest.approx([5.0e-6, 7.0e-6, 8.0e-6])
     values = levels.params()
     assert values["iin1"] == 125e-9 and values["iin3"] == 875e-9 and values["iin4"] == 875e-9
-    assert values["end1"] == pytest.approx(5.0e-6)
-    assert values["end2"] == pytest.approx(7.0e-6)
-    assert values["end3"] > values["tstop"] == pytest.approx(8.1e-6)
+    assert values["end1"] == pytest.approx(4.9e-6)
+    assert values["end2"] == pytest.approx(6.9e-6)
+    assert values["end3"] > values["tstop"] == pytest.approx(8.0e-6)
 
 
 def test_levels_refuse_more_than_the_deck_holds():

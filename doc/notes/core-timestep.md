@@ -36,3 +36,11 @@ None of the cheaper settings passed every corner, so the decks keep abstol=1e-14
 ## Operating point of the drawn core
 
 With nc_neuron, nc_reset and nc_pump drawn, the operating point of the window deck failed at slow (gmin and source stepping and the transient operating point all stopped with timestep too small), first in the untrimmed fit and then, with the reset's ramp and sensor held, in the confirming fit at gain 2 and pump 7 (`signoff sim signoff/dabra.toml midpoint --corner slow --samples 0`). Each cell drawn alone passed, as did the schematic core. On copies of both decks, holding more nodes of the neuron did not help, while a 1 Tohm shunt on every node (rshunt=1e12) gave an operating point in both. The shunt draws 1 pA per volt, five orders below the smallest input, so the core decks carry it together with the reset's held nodes. In the clean-clone run of this state, mismatch sample 6 still failed its operating point, so the cause inside the drawn cells is not found.
+
+## Operating point of mismatch sample 6
+
+Seen: in the clean-clone run of 73b9398 the midpoint bench's first deck of tt sample 6 stopped at its operating point: dynamic gmin, true gmin and source stepping failed, then "Transient op failed, timestep too small", with "trouble with darea-instance d.xphotodiode.d1" and every node at nan. Raising gminsteps and srcsteps, itl1 and itl6, or rshunt to 1e9 did not help, and a .nodeset of pd did not either.
+
+Cause: the decks held the photocurrent at zero for the first 100 ns. With no current the common-gate device is off and pd has no path but the photodiode's reverse leakage and the booster gate, so the operating point of pd is undetermined; held at 0.2 V it stays there, and the natural value is 0.202 V at tt and 0.256 V at slow. In sample 6 the Newton steps ran pd into the forward region of the 73 um by 73 um diode, whose current overflowed. Replacing the diode by a 4.6 pF capacitor let the same operating point converge.
+
+Fix: benches/window.sp, convert.sp and power.sp drive the photocurrent at its first level from t=0, so the operating point carries the input through the common-gate device, with mem held at vdda by its .ic. Sample 6 then converges, and so do tt, slow and fast (pd 0.192, 0.250 and 0.128 V at 125 nA). The first level starts at t=0 (STEP_AT in dabra/converter.py).
