@@ -34,18 +34,22 @@ test: setup rtl pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# runs outside CI, written to doc/runs/ with the commit that made them
 overrange: rtl layout
-	signoff sim signoff/dabra.toml overrange --corner fast
+	tools/run_outside.sh overrange signoff sim signoff/dabra.toml overrange --corner fast --samples 0
+	python3 tools/collect_runs.py doc/runs/overrange.md "Over-range at 20 uA" build/runs/overrange
 
 drift: rtl layout
-	signoff sim signoff/dabra.toml drift --corner tt
+	tools/run_outside.sh drift signoff sim signoff/dabra.toml drift --corner tt --samples 0
+	python3 tools/collect_runs.py doc/runs/drift.md "Temperature drift of a part trimmed at 27 C" build/runs/drift
 
 CROSSED := neuron pump membrane pdnode stability
+CROSS_CORNERS := slow fast_low slow_fast_passives fast_slow_passives
 crossings: rtl layout
-	@set -e; for bench in $(CROSSED); do \
-		signoff sim signoff/dabra.toml $$bench --corner slow; \
-		signoff sim signoff/dabra.toml $$bench --corner fast --at vdd=1.08; \
+	@for corner in $(CROSS_CORNERS); do \
+		tools/run_outside.sh crossings_$$corner signoff sim signoff/crossings/dabra.toml $(CROSSED) --corner $$corner --samples 0 -j 2; \
 	done
+	python3 tools/collect_runs.py doc/runs/crossings.md "Block benches at the crossing corners" $(addprefix build/runs/crossings_,$(CROSS_CORNERS))
 
 clean:
 	rm -rf build

@@ -3,7 +3,59 @@
 
 * common-gate device
 * 50 of the 64 unit fingers (w=0.15u l=0.13u), the short channel keeps vg above the booster's knee at 10 nA
-xcg cgd vg pd vssa sg13_lv_nmos w=7.5u l=0.13u ng=50
+* written as 50 single units like the pump's drawn copies, because the kit draws mismatch per
+* instance: one 50-finger instance gets one small shift while the extracted copies get one each,
+* which in weak inversion biased the copies' share of the input by +12% on average
+xcg1 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg2 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg3 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg4 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg5 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg6 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg7 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg8 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg9 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg10 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg11 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg12 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg13 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg14 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg15 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg16 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg17 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg18 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg19 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg20 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg21 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg22 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg23 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg24 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg25 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg26 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg27 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg28 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg29 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg30 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg31 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg32 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg33 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg34 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg35 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg36 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg37 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg38 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg39 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg40 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg41 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg42 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg43 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg44 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg45 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg46 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg47 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg48 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg49 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
+xcg50 cgd vg pd vssa sg13_lv_nmos w=0.15u l=0.13u
 
 * cascode, gate on vdda
 * it holds the common-gate drain where the steering pairs hold the copies' drains, so the copies
