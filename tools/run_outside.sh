@@ -8,6 +8,7 @@ run=build/runs/$name
 rm -rf "$run"
 mkdir -p "$run"
 echo "$* --out $run/out" > "$run/command.txt"
+git describe --always --dirty > "$run/commit.txt"
 "$@" --out "$run/out" > "$run/sim.log" 2>&1
 echo $? > "$run/exit.txt"
 tail -3 "$run/sim.log"
