@@ -28,7 +28,8 @@ def section(run):
     commit = (run / "commit.txt").read_text().strip()
     lines = [f"## {run.name}", "", f"`{command}` on commit {commit} exited with {status}.", ""]
     table = run / "out" / "spec" / "table.md"
-    if table.exists() and table.read_text().strip():
+    # a run of benches with no row leaves only the table's heading
+    if table.exists() and len(table.read_text().strip().splitlines()) > 2:
         lines += [table.read_text().strip(), ""]
     spec = run / "out" / "spec"
     logs = sorted(spec.glob("*/*/command.log")) + sorted(spec.glob("*/*/run.log"))
