@@ -577,6 +577,12 @@ def run_bench_deck(part, name, setting=None):
     POSTS[name](part.folder)
 
 
+def power(part):
+    """Supply power of the trimmed part at 1 uA."""
+    codes, _ = trim_search(part)
+    run_bench_deck(part, "power", Setting(trim=codes.pump, gain=codes.gain))
+
+
 def convert(part):
     """The trimmed core at 500 nA, then dabra_ctrl on its spike_clock train."""
     codes, _ = trim_search(part)
@@ -598,7 +604,7 @@ def report_cpu():
 
 def main(argv=None):
     benches = {"midpoint": midpoint, "supply": supply, "ripple": ripple, "convert": convert,
-               "overrange": overrange, "drift": drift}
+               "power": power, "overrange": overrange, "drift": drift}
     parser = argparse.ArgumentParser(prog="python3 -m dabra.converter")
     parser.add_argument("bench", choices=sorted(benches) + ["deck"])
     parser.add_argument("deck", nargs="?", choices=sorted(POSTS))
