@@ -1,86 +1,87 @@
 # Pump layout
 
-layout/pump.py draws nc_pump in four rows of single-finger devices, with the two cap_cmim above them. From the bottom, the rows hold the common-gate copies, the steering pairs with their mem dummies and the NMOS of the trim drive, every PMOS in one vdda well, and the NMOS of the rst logic, the trip and the ramp. The one-shot's PMOS and NMOS are placed in one column at the right of the upper two rows. Each device terminal rises on Metal2 to a Metal3 track in the channel above its row, and a net used in two channels is joined by a Metal4 column. Tracks are packed by the left-edge method. The trip and ramp nodes, mem, vg and the four copy drains keep an empty track on each side and an empty Metal4 column beside their links. Every port is labelled on a Metal3 bus. vbn has no device in the cell and is a labelled stub.
+layout/pump.py draws nc_pump in five rows of single-finger devices. From the bottom, the rows hold the common-gate copies, the trim selection with the trim complements, the long devices of the local line, ramp and trip load, the NMOS of the one-shot with the steering pair, and the PMOS of the one-shot. Each device terminal rises on Metal2 to a Metal3 track in the channel above its row, and a net used in two channels is joined by a Metal4 column. The steering pair's static nets (db, mem and vdda) drop to the channel below their row instead, so the channel between the one-shot's NMOS and PMOS carries little but the one-shot. Supply terminals (vssa in the NMOS rows, vdda in the PMOS row) join a Metal1 rail under the row, which rises once through a tap.
+
+Tracks are packed by the left-edge method. The nets that swing at every pulse take the tracks next to their row, so that their risers stay short. The trip and ramp nodes, mem, vg and the four copy drains keep an empty track on each side, and ramp and vloc keep two empty Metal4 columns from any other link. The local line's capacitor lies right of the rows and drops into the channel of the long devices, so vloc passes no switched net. The ramp capacitor lies above the top channel. Every port is labelled on a Metal3 bus, and vbn has no device in the cell and is a labelled stub.
+
+## Circuit
+
+Only run and dumpb switch the steering at each pulse. The base copy xcb drives db, and the trim copies join db through static selection switches: a set bit turns on xs_m from its copy drain to db, and a clear bit holds the copy on the dump through xs_d, whose gate is the bit's complement. One steering pair (xsbm on run, xsbd on dumpb) with its half-width dummy xybm then steers db onto mem or the dump, so the dummies of the former per-copy pairs are gone.
+
+The one-shot forms run as nor(rst, sense) and dumpb as its complement. The ramp clamp xrcl is gated by run, so the ramp is held at vdda whenever the pump is idle. The reset complement, the NAND and its inner node are gone, and no trim line swings during operation.
 
 ## Copy row
 
-The copies xcb (7 units), xc2 (4), xc1 (2) and xc0 (1) are units of 0.15u/0.13u at one pitch. The row is 19 slots wide, from deviation -9 to +9 about its centre:
+The copies xcb (5 units), xc2 (8), xc1 (4) and xc0 (2) are units of 0.15u/0.13u at one pitch. The row is 21 slots wide, from deviation -10 to +10 about its centre:
 
 | Deviations | Slot |
 |---|---|
-| 0 | xc0 |
-| -8 -5 -3 +1 +2 +5 +8 | xcb |
-| -7 -4 +4 +7 | xc2 |
-| -6 +6 | xc1 |
-| -9 -2 -1 +3 +9 | dummy, gate, source and drain on vssa |
+| -8 -4 0 +4 +8 | xcb |
+| -9 -6 -3 -1 +1 +3 +6 +9 | xc2 |
+| -7 -2 +2 +7 | xc1 |
+| -5 +5 | xc0 |
+| -10 +10 | dummy, gate, source and drain on vssa |
 
-The centroid of every copy lies exactly on the centre slot. A row of 14 units with one dummy at each end cannot do that, because with an even number of slots a group of odd size (xc0 and xcb) always sits half a pitch or more off centre. The three inner dummies make the interior odd and sum to zero themselves.
+The centroid of every copy lies exactly on the centre slot.
+
+## Supply of the one-shot
+
+The supply of the one-shot and steering drive was wiring charge, not crowbar current. In ngspice on a copy of the pump cell bench set to the period (89.6 ns) and common-gate current of 875 nA, at code 4 with the pump ground metered, the former cell took these charges per period:
+
+| Former cell | Ground charge (fC) | Charge of the test capacitors (fC) |
+|---|---|---|
+| schematic | 26.9 | |
+| schematic, test capacitors on run, dumpb, dump0 to dump2 and steer0 to steer2 | 134.4 | 107.4 |
+| schematic, test capacitors on every node of the one-shot | 171.7 | 144.3 |
+| extracted | 174.8 | |
+
+Each test capacitor carried the extracted wiring of its net to vssa, and its charge is the capacitance times the swing measured in the same run. The capacitors account for all but 0.5 fC of the added charge, so the slow edges of the trim drive added almost no crowbar current. The cell was therefore reworked to switch fewer nets with less wiring.
 
 ## Wiring
 
-`signoff run signoff/nc_pump.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match, nc_pump.area_um2 = 3351.9 and nc_pump.wiring_fF = 245.4. The wiring of the nodes that matter, summed from build/extracted/nc_pump.spice after `signoff extract signoff/nc_pump.toml nc_pump`:
+`signoff run signoff/nc_pump.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match (42 devices), the planted fault caught, nc_pump.area_um2 = 3050.8 and nc_pump.wiring_fF = 150.8 (261.3 before). The wiring of the nodes that matter, summed from build/extracted/nc_pump.spice after `signoff extract signoff/nc_pump.toml nc_pump`:
 
-| Net | Wiring (fF) |
-|---|---|
-| ramp | 4.0 |
-| sense | 6.0 |
-| senseb | 5.6 |
-| mem | 8.0 |
-| vg | 13.2 |
-| pd | 23.8 |
-| db, d0, d1, d2 | 9.0, 4.9, 8.6, 9.4 |
-| run | 37.6 |
-| dumpb | 22.2 |
+| Net | Former cell, commit 09cbb2b (fF) | This cell (fF) |
+|---|---|---|
+| run | 38.1 | 3.8 |
+| dumpb | 24.5 | 3.2 |
+| rstb, nr | 11.9, 2.7 | removed |
+| dump0 to dump2 | 16.9, 17.0, 13.3 | removed |
+| steer0 to steer2 | 14.5, 13.0, 13.4 | removed |
+| nq | | 1.0 |
+| sense, senseb | 6.6, 6.3 | 5.0, 2.5 |
+| sfb, sp | 3.2, 3.4 | 1.4, 1.3 |
+| ramp | 4.3 | 4.2 |
+| rst | 14.0 | 3.9 |
+| mem | 8.3 | 2.0 |
+| vg | 17.1 | 15.6 |
+| pd | 30.8 | 29.3 |
+| db, d0, d1, d2 | 11.0, 7.7, 10.2, 9.8 | 16.5, 7.1, 9.5, 8.7 |
+
+The trim lines (trim0 to trim2 and their complements, 1.3 to 10.3 fF) are static in operation.
 
 ## Cell bench
 
-benches/pump_cell.sp runs the pump alone at trim code 4, with vbp and vbn from diodes on ideal 50 nA sinks, vg from a 50-unit common-gate device carrying 781 nA, pd held at 0.2 V and mem held 0.2 V below vdda. rst is pulsed every 200 ns and the third period is measured. The row pump_steered_share holds the share of the copy current that reaches mem during the run (11 of 14 units) between 0.76 and 0.81.
-
-| Corner | T_p schematic (ns) | T_p extracted (ns) | Share schematic | Share extracted |
-|---|---|---|---|---|
-| tt | 44.7 | 88.8 | 0.778 | 0.778 |
-| slow | 59.5 | 119.3 | 0.777 | 0.777 |
-| fast | 31.9 | 63.1 | 0.779 | 0.779 |
-
-Commands: `signoff sim signoff/nc_pump.toml pump_cell --corner CORNER` and the same with `--schematic`.
+benches/pump_cell.sp runs the pump alone at trim code 4, with vbp and vbn from diodes on ideal 50 nA sinks, vg from a 50-unit common-gate device carrying 781 nA, pd held at 0.2 V and mem held 0.2 V below vdda. rst is pulsed every 200 ns and the third period is measured. The row pump_steered_share holds the share of the copy current that reaches mem during the run (13 of 19 units) between 0.66 and 0.71. `signoff run signoff/nc_pump.toml` gives 0.672 to 0.674 over the three corners.
 
 ## Pump block bench
 
-Figures of `signoff sim signoff/dabra.toml pump --corner CORNER --out build/pump_CORNER` (extracted pump) against the same with `--schematic --out build/pump_CORNER_s`:
+Figures of `signoff sim signoff/dabra.toml pump --corner CORNER --samples 0 --out /tmp/pp_CORNER`, extracted pump, with the former cell (commit 09cbb2b) as "before":
 
-| Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+| Figure | tt before | tt | slow before | slow | fast before | fast |
 |---|---|---|---|---|---|---|
-| tp_ns | 41.07 | 81.76 | 52.99 | 105.18 | 30.69 | 60.27 |
-| tau_ns_code0 | 5.74 | 11.31 | 7.49 | 9.18 | 4.26 | 8.30 |
-| tau_ns_code4 | 9.07 | 17.67 | 11.75 | 13.74 | 6.75 | 13.08 |
-| tau_ns_code7 | 11.62 | 21.37 | 14.95 | 16.33 | 8.59 | 16.54 |
-| step_min_ns (pump_step, at least 0.4) | 0.794 | 0.103 | 0.978 | 0.388 | 0.562 | 0.787 |
-| tau_change_pct (pump_ratio, at most 2) | 0.97 | 0.81 | 2.50 | 49.2 | 0.50 | 1.81 |
-| charge_const_fc | 0.013 | -0.138 | -0.029 | -0.159 | -0.011 | -0.105 |
-| oneshot_ua | 0.30 | 2.43 | 0.26 | 1.74 | 0.41 | 2.86 |
+| tp_ns | 48.44 | 46.98 | 58.69 | 60.84 | 38.11 | 34.74 |
+| tau_ns_code0 | 4.76 | 4.45 | 6.21 | 5.23 | 3.83 | 3.28 |
+| tau_ns_code7 | 17.79 | 15.43 | 21.10 | 19.28 | 14.25 | 11.72 |
+| step_min_ns (pump_step, at least 0.4) | 0.908 | 1.087 | 1.240 | 1.217 | 0.995 | 0.858 |
+| tau_change_pct (pump_ratio, at most 2) | 4.25 | 1.39 | 2.28 | 10.77 | 2.79 | 1.35 |
+| charge_const_fc | -0.125 | -0.127 | -0.139 | -0.140 | -0.096 | -0.099 |
+| oneshot_ua | 2.29 | 0.633 | 2.26 | 0.484 | 2.67 | 0.835 |
 
-The conveyor loop sees the drawn vg and pd. `signoff sim signoff/dabra.toml stability --corner CORNER` gives a phase margin of 51.8 degrees at tt (55.8 on the schematic) and 55.6 at fast (57.6). At slow the bench's unity-gain measure fails on the schematic and the extracted pump alike.
+The one-shot and steering drive take 0.633 uA at tt, against 0.6 uA sought. The steered starving current of the ramp, about 160 nA at tt in a copy of the pump cell bench, makes 0.18 uA of it. xrsc was widened from 3u to 4.2u to bring T_p back to 47 ns, which raised that current by 40% (see the note on the pump interval kicks). The window of oneshot_ua at code 4 also holds the rising edge of trim0 for code 5, which charges the trim0 and trimb0 wiring once in two periods, about 0.02 uA. pump_ratio at slow is discussed in the note on the code step of the pump bench.
 
-## Failures met
+The conveyor loop sees the drawn vg and pd. `signoff sim signoff/dabra.toml stability --corner CORNER --samples 0` gives phase margins of 58.7, 53.8 and 58.2 degrees at 10 nA, 100 nA and 1 uA at tt, 51.8, 58.8 and 50.8 at slow, and 75.7, 51.0 and 64.7 at fast (worst 50.8, against 50.4 before).
 
-The first extracted pump left trim bit 0 without effect at fast (tau_p equal at codes 0 and 1, 4 and 5, 6 and 7 in the pump bench). The run bus and its Metal4 link coupled 2.0 fF onto d0, so each rising edge of run lifted d0 above mem, and the copy's 27 nA needed most of the interval to pull it back before the mem switch conducted. The copy drains and vg now keep an empty track and an empty Metal4 column on each side, which cut the d0 wiring from 8.5 to 4.9 fF and its coupling to run to under 0.1 fF.
+## Power
 
-The drawn pump interval is about twice the schematic one, and this is not solved. The ramp node carries only about 5 fF of its own, so the interval follows every femtofarad of wiring on it. With a 5 fF test capacitor added to the schematic, T_p at tt went from 44.7 ns to 82.3 ns on ramp, 51.3 ns on sense and 45.7 ns on senseb (`signoff sim signoff/nc_pump.toml pump_cell --corner tt --schematic`). Magic also gives a cap_cmim's top plate wiring to its bottom plate (1.0 fF on a 4.2 um2 membrane unit), so even the shortest routing leaves the drawn interval well above the schematic one. At slow the drawn interval is longer than the 89.6 ns period of the bench's 875 nA run, so the next reset cuts it and pump_ratio reads 49%. The starving device xrsc was then doubled to w=3.6u, which re-centres the one-shot on the drawn ramp (table below).
-
-The schematic misses pump_ratio at slow as well (2.50%), and did so with the former 5 fF loads on sense and senseb (4.41%, same command on the previous cells/nc_pump.spice).
-
-The supply charge of the one-shot and steering drive (oneshot_ua) is six to eight times the schematic figure, mostly from the wiring of run (37.6 fF), dumpb (22.2 fF) and the trim drive lines swinging at every pulse.
-
-## Re-centred one-shot
-
-With xrsc at w=3.6u the extracted pump gives the figures below (`signoff sim signoff/dabra.toml pump --corner CORNER --samples 0` with the drawn pump). The drawn cell still passes `signoff run signoff/nc_pump.toml`.
-
-| Figure | tt | slow |
-|---|---|---|
-| tp_ns | 40.91 | 48.42 |
-| tau_ns code 0, 4, 7 | 5.53, 8.74, 11.49 | 6.38, 10.19, 13.16 |
-| step_min_ns | 0.514 | 0.667 |
-| tau_change_pct | 0.06 | 0.76 |
-| oneshot_ua | 2.30 | 2.05 |
-
-The supply charge of the drawn one-shot and steering drive stays near 2 uA at 875 nA, against 0.3 uA on the schematic, because run, dumpb and the trim drive lines carry about 80 fF of wiring that swings at every pulse. At 1 uA that adds about 2.4 uW to the analog power. A compact placement of the logic, with run and dumpb kept short, is the fix.
+`signoff sim signoff/dabra.toml power --corner tt --samples 0 --out /tmp/pw_tt` gives analog_uw = 6.59 at 1 uA (code 197.4), against 8.05 (code 189.4) with the former cell and the specification's 6 uW. The bench runs at about 9.9 MHz rather than 12.75 MHz, so the pump's one-shot and steering drive take about 0.49 uA there, or 0.59 uW. Even a one-shot that took no supply at all would leave the core near 6.0 uW, so most of the remaining excess over the schematic core (5.29 uW) lies outside the pump's one-shot. The row stays unmet.
