@@ -84,4 +84,4 @@ The conveyor loop sees the drawn vg and pd. `signoff sim signoff/dabra.toml stab
 
 ## Power
 
-`signoff sim signoff/dabra.toml power --corner tt --samples 0 --out /tmp/pw_tt` gives analog_uw = 6.59 at 1 uA (code 197.4), against 8.05 (code 189.4) with the former cell and the specification's 6 uW. The bench runs at about 9.9 MHz rather than 12.75 MHz, so the pump's one-shot and steering drive take about 0.49 uA there, or 0.59 uW. Even a one-shot that took no supply at all would leave the core near 6.0 uW, so most of the remaining excess over the schematic core (5.29 uW) lies outside the pump's one-shot. The row stays unmet.
+`signoff sim signoff/dabra.toml power --corner tt --samples 0 --out /tmp/pw_tt` gives analog_uw = 6.59 at 1 uA (code 197.4), against 8.05 (code 189.4) with the former cell and the specification's 6 uW. The bench runs at about 9.9 MHz rather than 12.75 MHz, so the pump's one-shot and steering drive take about 0.5 uA there, or 0.6 uW. Even a one-shot that took no supply at all would leave the core near 6.0 uW, so most of the remaining excess over the schematic core (5.29 uW) lies outside the pump's one-shot. The row stays unmet.
