@@ -32,11 +32,13 @@ vrst rsts 0 pulse({vdd} 0 5n 0.3n 0.3n {per-5.6n} {per})
 rgate gates gate 1k
 rrst rsts rst 1k
 
-* trim pins, stepped through the codes between pump intervals
+* trim pins, stepped through the codes during a reset
+* each code holds for three periods and the last two are measured, so that the charge moved by
+* the step and its disturbance of vg and pd stay in the first period, whose interval is not measured
 * with hold set, code 4 is set during the first reset and kept
 .param hold=0 settle=3
-.param t1={hold ? 1n : (settle+1.6)*per} t2={hold ? 2n : t1+2*per} t3={hold ? 3n : t2+2*per}
-.param t4={hold ? 4n : t3+2*per} t5={hold ? 1 : t4+2*per} t6={hold ? 2 : t5+2*per} t7={hold ? 3 : t6+2*per}
+.param t1={hold ? 1n : (settle+3)*per+1n} t2={hold ? 2n : t1+3*per} t3={hold ? 3n : t2+3*per}
+.param t4={hold ? 4n : t3+3*per} t5={hold ? 1 : t4+3*per} t6={hold ? 2 : t5+3*per} t7={hold ? 3 : t6+3*per}
 vtrim0 trim0s 0 pwl(0 0 {t1} 0 {t1+0.3n} {vdd} {t2} {vdd} {t2+0.3n} 0 {t3} 0 {t3+0.3n} {vdd}
 + {t4} {vdd} {t4+0.3n} 0 {t5} 0 {t5+0.3n} {vdd} {t6} {vdd} {t6+0.3n} 0 {t7} 0 {t7+0.3n} {vdd})
 vtrim1 trim1s 0 pwl(0 0 {t2} 0 {t2+0.3n} {vdd} {t4} {vdd} {t4+0.3n} 0 {t6} 0 {t6+0.3n} {vdd})
@@ -58,8 +60,8 @@ crst rst vssa 5f
 * Each figure is taken over whole periods, from 3 ns before a reset to 3 ns before the next, so
 * that the reset kick on vg, which makes the currents borrow early in a period and repay late,
 * drops out. About 3 us pass before the first measured period, for the loop and the bias lines
-* to settle from the operating point. Codes 0 to 7 then take two periods each, and the charges
-* are the means over both. At 125 nA code 4 is held from the start.
+* to settle from the operating point. Codes 0 to 7 then take three periods each, and the charges
+* are the means over the last two. At 125 nA code 4 is held from the start.
 * The pump charge q of a period is the integral of the pump's mem current, and the membrane
 * current im is the conveyor's mem charge over the period. q = tau im + q0, so tau is the slope
 * of q against im between two currents, and the constant part q0 drops out.
@@ -80,7 +82,7 @@ while run < 3
   alterparam settle = $&settle
   let code = 0
   let codes = 8
-  let stop = (settle + 16) * period
+  let stop = (settle + 24) * period
   if run = 2
     alterparam hold = 1
     let code = 4
@@ -91,7 +93,7 @@ while run < 3
   * a code step is about 0.1 fC per period, and a 0.5 ns step limit scattered the steps by a third
   tran 0.05n $&stop 0 0.2n
   while code < codes
-    let measured = settle + 2*code
+    let measured = settle + 3*code + 1
     if run = 2
       let measured = settle
     end

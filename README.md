@@ -28,11 +28,11 @@ The cell of the neuromimetic ADC thesis (section 3.2.2) takes its threshold from
 | Cell | Function | Ports |
 |---|---|---|
 | nc_bias | mirrors the 100 nA reference into gate lines, with an input filter | iref vbn vcn vbp vcp vdda vssa |
-| nc_conveyor | regulated cascode holding pd near 0.19 V, common-gate device of 50 unit fingers under a cascode whose gate is on vdda, booster with a lag network on vg | pd mem vg vbp vcp vdda vssa |
+| nc_conveyor | regulated cascode holding pd near 0.19 V, common-gate device of 50 single units under a cascode whose gate is on vdda, booster with a lag network on vg | pd mem vg vbp vcp vdda vssa |
 | nc_membrane | seven fixed cap_cmim units and fifteen equal gain units switched onto mem in bits of 1, 2, 4 and 8, drawn in layout/core.py | mem gain0 gain1 gain2 gain3 vdda vssa |
 | nc_neuron | bias-derived threshold detector that regenerates through its sink, membrane pull-down after the trip, spike latch held for a ramp-timed width, cleared by rst, drawn in layout/neuron.py | mem rst spike vbn vcn vbp vcp vdda vssa |
 | nc_reset | reset switch with half-size dummy, rst follows spike and holds for the refractory time, drawn in layout/neuron.py | mem spike rst vbn vbp vdda vssa |
-| nc_pump | base copy of 5 fingers and trim copies of 2, 4 and 8 fingers, each steered by an nmos pair onto mem for T_p after rst and onto vdda otherwise, the copies in one common-centroid row drawn in layout/pump.py | pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa |
+| nc_pump | base copy of 5 fingers and trim copies of 2, 4 and 8 fingers; a set trim bit joins its copy to the steered drain, which one nmos pair steers onto mem for T_p after rst and onto vdda otherwise, and a clear bit holds its copy on vdda; the copies in one common-centroid row drawn in layout/pump.py | pd vg mem rst trim0 trim1 trim2 vbn vbp vdda vssa |
 | dabra_core | analog top with estimated loads on the routes between the cells, in cells/dabra_core.spice | pd spike iref trim0 trim1 trim2 gain0 gain1 gain2 gain3 vdda vssa |
 | dabra_ctrl | 13-bit pulse counter with Gray copy, two-flop synchroniser, 20-cycle window, saturating latch, in rtl/dabra_ctrl.sv | spike clk rst_n code[7:0] valid |
 
@@ -77,7 +77,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | `make convert` | installs what the project needs, builds the logic and runs the whole converter at the typical corner, printing its code at 500 nA |
 | `make test` | installs what the project needs, builds everything, runs the Python tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make sim BENCH=midpoint CORNER=slow` runs one bench at one corner, without the mismatch samples. `make layout` draws nc_membrane, nc_neuron, nc_reset and nc_pump into build/layout/, and the sign-off targets draw them first. `make overrange`, `make drift` and `make crossings` run the 20 uA over-range run at fast, a part trimmed at tt and run at 0 and 70 C, and each block's bench at the slow corner and at the fast corner with 1.08 V. They are outside CI. CI runs `bash .ci/run`, which calls `make test` and then prints the CPU time of each bench and its own CPU minutes.
+`make sim BENCH=midpoint CORNER=slow` runs one bench at one corner, without the mismatch samples. `make layout` draws nc_membrane, nc_neuron, nc_reset and nc_pump into build/layout/, and the sign-off targets draw them first. `make overrange`, `make drift` and `make crossings` run the 20 uA over-range run at fast, a part trimmed at tt and run at 0 and 70 C, and each block's bench at the crossing corners of signoff/crossings/dabra.toml (slow and cold, fast and hot at 1.08 V, and each process corner with the other extreme of the passives). They are outside CI, and tools/collect_runs.py writes their figures to doc/runs/ with the commit of each run. CI runs `bash .ci/run`, which calls `make test` and then prints the CPU time of each bench and its own CPU minutes.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the d_cosim shim for Icarus, Icarus Verilog, Yosys, KLayout with its Python module, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under PDK_ROOT.
 
