@@ -69,3 +69,47 @@ stability at fast_slow_passives: pm_10n_deg = 74.2022, ugf_10n_mhz = 0.141681, d
 membrane at fast_slow_passives: corner0 = 7.624501e+08, corner3 = 7.512297e+08, leakdeep = -2.030065e-09, leakshallow = -1.851731e-09, leakin = -2.182218e-10, downplate0 = 2.090103e-08, downplate3 = 2.090995e-08, upplate0 = 7.070188e-08, upplate3 = 7.072063e-08, cap_ff_code0 = 84.5581, cap_ff_code8 = 167.15, cap_ff_code15 = 238.118, span_ratio = 2.10033, step_max_pct = 7.23749, step_min_pct = 3.5599, leak_pa = 2030.07, settle_ns = 0.90995, leak_code15_pa = 218.222, tau_ns = 0.211859
 neuron at fast_slow_passives: threshold = 3.002559e-01, tcfirst = 5.397946e-07, tclast = 7.798922e-06, threshold_mv = 3.0025590000e+02, qth_fc = 7.8373646178e+01, membrane_ff = 2.6102283478e+02, delay_ns_125n = 1.0570000000e+00, delay_ns_500n = 6.9080000000e+00, delay_ns_875n = 7.2940000000e+00, lost_ns_125n = 4.3080000000e+00, lost_ns_500n = 9.2318365415e+00, lost_ns_875n = 8.0253920756e+00, lost_change_ns = 3.7173920756e+00, spike_high_ns = 2.9010000000e+00, spike_low_ns = 7.3310000000e+00, pulses_per_crossing = 1.0000000000e+00, spacing_min_ns = 1.0271000000e+01, supply_ua_875n = 3.6277340000e+00, mem_min_v = 9.6080260000e-01, mem_min_v_20u = 6.6366440000e-01
 pdnode at fast_slow_passives: pd_10n_mv = 131.561, pd_1u_mv = 124.984, shift_mv = 6.57659, vg_10n_mv = 137.531, vg_1u_mv = 320.616
+
+## crossings_pump_slow
+
+`signoff sim signoff/crossings/dabra.toml pump --corner slow --samples 0 --out build/runs/crossings_pump_slow/out` on commit 4cb8a09 exited with 1.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest step of tau_p between adjacent pump codes | at least 0.4 | 1.4152 | ns | slow | 1.4152 | 1.4152 | met on the schematic |
+| Change of the part of tau_p at code 4 that is proportional to the input, 125 to 500 nA against 500 to 875 nA | at most 2 | 4.6643 | % | slow | 4.6643 | 4.6643 | missed on the schematic |
+
+pump at slow: tstart = 5.179561e-06, tend = 5.240218e-06, tp_ns = 6.0657000000e+01, tau_ns_code0 = 5.6556480156e+00, tau_ns_code1 = 7.5473077350e+00, tau_ns_code2 = 9.8684206358e+00, tau_ns_code3 = 1.1595229892e+01, tau_ns_code4 = 1.3838440038e+01, tau_ns_code5 = 1.5410024394e+01, tau_ns_code6 = 1.7889536809e+01, tau_ns_code7 = 1.9304785068e+01, charge_const_fc = -1.397656729e-01, tau_ns_code4_low = 1.4499325244e+01, tau_ns_code4_high = 1.3838440038e+01, tau_change_pct = 4.6643424396e+00, step_min_ns = 1.4152482598e+00, span_low_ns = 5.6556480156e+00, span_high_ns = 1.9304785068e+01, oneshot_ua = 4.6382364375e-01
+
+## crossings_pump_fast_low
+
+`signoff sim signoff/crossings/dabra.toml pump --corner fast_low --samples 0 --out build/runs/crossings_pump_fast_low/out` on commit 4cb8a09 exited with 0.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest step of tau_p between adjacent pump codes | at least 0.4 | 1.0497 | ns | fast_low | 1.0497 | 1.0497 | met on the schematic |
+| Change of the part of tau_p at code 4 that is proportional to the input, 125 to 500 nA against 500 to 875 nA | at most 2 | 0.95035 | % | fast_low | 0.95035 | 0.95035 | met on the schematic |
+
+pump at fast_low: tstart = 5.179562e-06, tend = 5.218359e-06, tp_ns = 3.8797000000e+01, tau_ns_code0 = 3.6434987577e+00, tau_ns_code1 = 4.9165992569e+00, tau_ns_code2 = 6.4927551445e+00, tau_ns_code3 = 7.6882436664e+00, tau_ns_code4 = 9.2267449725e+00, tau_ns_code5 = 1.0303233176e+01, tau_ns_code6 = 1.1908769068e+01, tau_ns_code7 = 1.2958501568e+01, charge_const_fc = -1.051094450e-01, tau_ns_code4_low = 9.1394732851e+00, tau_ns_code4_high = 9.2267449725e+00, tau_change_pct = 9.5035010773e-01, step_min_ns = 1.0497324998e+00, span_low_ns = 3.6434987577e+00, span_high_ns = 1.2958501568e+01, oneshot_ua = 6.3020228250e-01
+
+## crossings_pump_slow_fast_passives
+
+`signoff sim signoff/crossings/dabra.toml pump --corner slow_fast_passives --samples 0 --out build/runs/crossings_pump_slow_fast_passives/out` on commit 4cb8a09 exited with 1.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest step of tau_p between adjacent pump codes | at least 0.4 | 1.3121 | ns | slow_fast_passives | 1.3121 | 1.3121 | met on the schematic |
+| Change of the part of tau_p at code 4 that is proportional to the input, 125 to 500 nA against 500 to 875 nA | at most 2 | 5.0321 | % | slow_fast_passives | 5.0321 | 5.0321 | missed on the schematic |
+
+pump at slow_fast_passives: tstart = 5.179561e-06, tend = 5.238149e-06, tp_ns = 5.8588000000e+01, tau_ns_code0 = 5.4991482270e+00, tau_ns_code1 = 7.3124915924e+00, tau_ns_code2 = 9.5450520602e+00, tau_ns_code3 = 1.1163546456e+01, tau_ns_code4 = 1.3351975743e+01, tau_ns_code5 = 1.4803696074e+01, tau_ns_code6 = 1.7255542840e+01, tau_ns_code7 = 1.8567658201e+01, charge_const_fc = -1.656592030e-01, tau_ns_code4_low = 1.4041194922e+01, tau_ns_code4_high = 1.3351975743e+01, tau_change_pct = 5.0320511453e+00, step_min_ns = 1.3121153610e+00, span_low_ns = 5.4991482270e+00, span_high_ns = 1.8567658201e+01, oneshot_ua = 4.6411644750e-01
+
+## crossings_pump_fast_slow_passives
+
+`signoff sim signoff/crossings/dabra.toml pump --corner fast_slow_passives --samples 0 --out build/runs/crossings_pump_fast_slow_passives/out` on commit 4cb8a09 exited with 0.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest step of tau_p between adjacent pump codes | at least 0.4 | 0.9382 | ns | fast_slow_passives | 0.9382 | 0.9382 | met on the schematic |
+| Change of the part of tau_p at code 4 that is proportional to the input, 125 to 500 nA against 500 to 875 nA | at most 2 | 1.6656 | % | fast_slow_passives | 1.6656 | 1.6656 | met on the schematic |
+
+pump at fast_slow_passives: tstart = 5.179563e-06, tend = 5.215316e-06, tp_ns = 3.5753000000e+01, tau_ns_code0 = 3.3790486153e+00, tau_ns_code1 = 4.5757383246e+00, tau_ns_code2 = 6.0505682600e+00, tau_ns_code3 = 7.1712594459e+00, tau_ns_code4 = 8.6622813459e+00, tau_ns_code5 = 9.6868758277e+00, tau_ns_code6 = 1.1253692474e+01, tau_ns_code7 = 1.2191891605e+01, charge_const_fc = -7.986962651e-02, tau_ns_code4_low = 8.5191904328e+00, tau_ns_code4_high = 8.6622813459e+00, tau_change_pct = 1.6656420928e+00, step_min_ns = 9.3819913134e-01, span_low_ns = 3.3790486153e+00, span_high_ns = 1.2191891605e+01, oneshot_ua = 8.1022233750e-01
