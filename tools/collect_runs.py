@@ -27,11 +27,11 @@ def section(run):
     status = (run / "exit.txt").read_text().strip()
     commit = (run / "commit.txt").read_text().strip()
     lines = [f"## {run.name}", "", f"`{command}` on commit {commit} exited with {status}.", ""]
-    table = run / "out" / "spec" / "table.md"
+    spec = run / "out" / "spec"
+    table = spec / "table.md"
     # a run of benches with no row leaves only the table's heading
     if table.exists() and len(table.read_text().strip().splitlines()) > 2:
         lines += [table.read_text().strip(), ""]
-    spec = run / "out" / "spec"
     logs = sorted(spec.glob("*/*/command.log")) + sorted(spec.glob("*/*/run.log"))
     if not logs:
         tail = (run / "sim.log").read_text().splitlines()[-15:] if (run / "sim.log").exists() else ["no log"]
