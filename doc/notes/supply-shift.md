@@ -83,3 +83,9 @@ The changed cell was run through the neuron bench, with the bench's copy of the 
 The regeneration of the detector depends on the cascode setting the sink current. As the sense device returns its current into snk, the cascode loses gate drive and the sink current falls, which lifts det. With the units setting the current that feedback is weak, so the detection delay follows the membrane slope again, by 10.6 ns at tt and 14.5 ns at slow between 125 and 875 nA. At slow the lost time grows by 3.2 to 8.6 ns, while the untrimmed fit at slow left 1.2 ns of residual at pump code 4 and three codes of 1.21 ns above it (`signoff sim signoff/dabra.toml midpoint --corner slow --samples 0`), so the pump could return at most about 3.6 ns more. The change was therefore not taken, and the supply and ripple rows stay open.
 
 A fix must keep the cascode as the current-setting element and make vcn independent of vdda, which means a vbp line whose NMOS does not see the supply on its drain, while the trip stays inside its 0.3 to 0.45 V window at slow and fast (449.6 mV at slow now).
+
+## Longer channel in the vbp line
+
+The clean-clone run of 4cb8a09 (reworked pump, common-gate device written as units) gave a supply shift of 1.20 LSB at tt (114.47 at 1.08 V, 113.27 at 1.32 V), with the gain and pump codes at 5 and 3. The pump's interval on its own follows vdda as the line does: `signoff sim signoff/dabra.toml pump --corner tt --samples 0 --at vdd=1.08,1.32` gives T_p of 50.4 and 43.8 ns and tau_p at code 3 of 9.77 and 8.71 ns.
+
+Both the threshold (through vcn) and the one-shots (through vbp) follow the current of xmp1 in nc_bias, whose drain sits a gate drop below vdda. In a DC sweep of nc_bias alone at tt its current rises by 8.9% between 1.08 and 1.32 V at w=1u l=4u, 7.4% at 2u/8u and 5.7% at 2u/16u. xmp1 is now w=2.2u l=16u, which carries 55.5, 57.1 and 58.7 nA at 1.08, 1.20 and 1.32 V (53.1, 55.5 and 57.8 nA before) and moves vcn by 5.4 mV over the range instead of 7.9 mV. `signoff sim signoff/dabra.toml supply --corner tt --samples 0` then gives 113.39 and 112.92, a shift of 0.47 LSB, at gain code 5 and pump code 3. The stability bench's worst margin falls from 50.0 to 47.2 degrees (slow, 1 uA).
