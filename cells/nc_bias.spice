@@ -13,10 +13,8 @@ xcf vbn vssa cap_cmim w=26u l=26u
 
 * pmos gate line
 * no cascode, so that vcn, which this line feeds, can never hold it off
-* its drain sits a gate drop below vdda, so the line follows vdda through its output conductance,
-* and every threshold and one-shot fed from it with the line: 16 um of channel cut that from 8.9%
-* to 5.7% between 1.08 and 1.32 V (l=4u before), at the same 55 nA
-xmp1 vbp vbn vssa vssa sg13_lv_nmos w=2.2u l=16u
+* the longer channel takes out most of the drain-voltage error against the reference diode
+xmp1 vbp vbn vssa vssa sg13_lv_nmos w=1u l=4u
 xmp2 vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u
 
 * nmos cascode line, weak diode lifts vcn about 0.15 V over vbn

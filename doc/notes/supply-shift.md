@@ -88,4 +88,6 @@ A fix must keep the cascode as the current-setting element and make vcn independ
 
 The clean-clone run of 4cb8a09 (reworked pump, common-gate device written as units) gave a supply shift of 1.20 LSB at tt (114.47 at 1.08 V, 113.27 at 1.32 V), with the gain and pump codes at 5 and 3. The pump's interval on its own follows vdda as the line does: `signoff sim signoff/dabra.toml pump --corner tt --samples 0 --at vdd=1.08,1.32` gives T_p of 50.4 and 43.8 ns and tau_p at code 3 of 9.77 and 8.71 ns.
 
-Both the threshold (through vcn) and the one-shots (through vbp) follow the current of xmp1 in nc_bias, whose drain sits a gate drop below vdda. In a DC sweep of nc_bias alone at tt its current rises by 8.9% between 1.08 and 1.32 V at w=1u l=4u, 7.4% at 2u/8u and 5.7% at 2u/16u. xmp1 is now w=2.2u l=16u, which carries 55.5, 57.1 and 58.7 nA at 1.08, 1.20 and 1.32 V (53.1, 55.5 and 57.8 nA before) and moves vcn by 5.4 mV over the range instead of 7.9 mV. `signoff sim signoff/dabra.toml supply --corner tt --samples 0` then gives 113.39 and 112.92, a shift of 0.47 LSB, at gain code 5 and pump code 3. The stability bench's worst margin falls from 50.0 to 47.2 degrees (slow, 1 uA).
+Both the threshold (through vcn) and the one-shots (through vbp) follow the current of xmp1 in nc_bias, whose drain sits a gate drop below vdda. In a DC sweep of nc_bias alone at tt its current rises by 8.9% between 1.08 and 1.32 V at w=1u l=4u, 7.4% at 2u/8u and 5.7% at 2u/16u. With xmp1 at w=2.2u l=16u it carries 55.5, 57.1 and 58.7 nA at 1.08, 1.20 and 1.32 V (53.1, 55.5 and 57.8 nA before) and moves vcn by 5.4 mV over the range instead of 7.9 mV. `signoff sim signoff/dabra.toml supply --corner tt --samples 0` then gives 113.39 and 112.92, a shift of 0.47 LSB, at gain code 5 and pump code 3. The stability bench's worst margin falls from 50.0 to 47.2 degrees (slow, 1 uA).
+
+In the clean-clone run of bbd7828, with xmp1 at 2.2u/16u, the supply row was met (the bench at tt gave 0.47 LSB), ripple at fast gave 0.42 LSB, but the start-up deck at fast stopped with "Timestep too small" at 3.159 us of the supply ramp (vdda 0.417 V), with the trouble on the internal node of the photodiode model, while pd stood at +89 mV and moved smoothly. The fast part also needed gain code 13 instead of 11, because the long device's current spreads differently over the corners from the reference diode's. The cause of the stop was not found, so xmp1 is back at w=1u l=4u and the supply row stays open at 1.20 LSB. Three changes are now recorded against it: the 16-unit sink (0.41 LSB, but the lost-time change rose to 10.6/14.5/4.8 ns), the reworked pump with its interval still timed from the vbp line (1.20 LSB), and the longer line device (0.47 LSB, start-up at fast stopped).
