@@ -46,27 +46,29 @@ The midpoint, supply, ripple and convert benches of one part run side by side in
 
 ## Results
 
-The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 73b9398, on 8 cores, which ended SIGNOFF OPEN for dabra.toml and SIGNOFF PASS for the four drawn cells. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending.
+The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 4cb8a09, on 8 cores, whose circuits are those of this commit. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending. That run ended SIGNOFF FAIL only because three mismatch rows that it met were still listed as open, and the supply row was not; both are mended in signoff/pending. The configurations of the drawn cells were not reached in that run, because the Makefile stops at the first failing configuration.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Latched code at 500 nA | 96 to 160 at tt, 40 to 230 | 114 | 113 | 114 |
-| Midpoint error (LSB) | 1 at tt, 1.5 | 0.14 | 0.23 | 0.04 |
-| Midpoint error in the ten mismatch samples (LSB) | 1.5 | 0.02 to 1.42 in nine, sample 6 not measured | | |
-| Code at 1 uA after trim | 220 to 236 | 226.0 | 226.1 | 228.1 |
-| Gain code, pump code | 1 to 14, 1 to 6 | 4, 2 | 1, 3 | 10, 3 |
-| Code shift between 1.08 and 1.32 V (LSB) | 1 | 0.96 | | |
-| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 0.84 | 0.11 | 0.70 |
+| Midpoint error (LSB) | 1 at tt, 1.5 | 0.05 | 0.002 | 0.006 |
+| Midpoint error in the ten mismatch samples (LSB) | 1.5 | 0.03 to 1.38 | | |
+| Code at 1 uA after trim | 220 to 236 | 227.6 | 225.4 | 227.5 |
+| Code at 1 uA in the mismatch samples | 220 to 236 | 222.2 to 234.0 | | |
+| Gain code, pump code | 1 to 14, 1 to 6 | 5, 3 | 2, 4 | 11, 4 |
+| Pump code in the mismatch samples | 1 to 6 | 0 to 5 (sample 7 at 0) | | |
+| Code shift between 1.08 and 1.32 V (LSB) | 1 | 1.20 | | |
+| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 0.59 | 0.46 | 0.94 |
 | Photodiode node movement, 10 nA to 1 uA (mV) | 10 | | | 6.58 worst |
-| Loop phase margin (deg) | 45 | 50.4 | no crossing at 10 nA | 54.9 |
-| Start-up settling (us) | 10 | 6.62 | 6.06 | 7.28 |
-| Analog power at 1 uA (uW) | 6 | 8.06 | | |
-| Spike high time into the clock buffer (ns) | 2 | 3.79 | 5.90 | 2.61 |
-| Lost-time change, 125 to 875 nA (ns) | 1 | 1.57 | 10.41 | 3.87 |
-| Pump ratio change (%) | 2 | 4.16 | 2.43 | 2.81 |
-| Smallest pump step (ns) | 0.4 | 0.87 | 1.15 | 1.01 |
+| Loop phase margin (deg) | 45 | 53.6 | 50.0 | 50.9 |
+| Start-up settling (us) | 10 | 6.58 | 6.04 | 7.24 |
+| Analog power at 1 uA, trimmed part (uW) | 6 | 7.12 | | |
+| Spike high time into the clock buffer (ns) | 2 | 3.79 | 5.89 | 2.61 |
+| Lost-time change, 125 to 875 nA (ns) | 1 | 1.11 | 9.84 | 4.23 |
+| Pump ratio change (%) | 2 | 1.40 | 4.66 | 1.86 |
+| Smallest pump step (ns) | 0.4 | 1.11 | 1.42 | 0.87 |
 
-An earlier run of commit 0b7dcac gave the same figures, but measured the spike high time on a runt that the held operating point leaves at time 0, before dabra_ctrl leaves reset, and its slow conversion stopped where ngspice repeated a time value in its output. Both are mended. The run of 73b9398 took 352 CPU minutes and 3113 s.
+The run took 295 CPU minutes and 2615 s. The over-range, drift and crossing runs are in doc/runs/: at 20 uA at fast the shortest spike spacing is 9.94 ns and the first window back at 500 nA reads 113.88, and a part trimmed at tt and 27 C reads 219.7 at 0 C and 234.9 at 70 C at 1 uA.
 
 ## Set-up and use
 
