@@ -11,10 +11,10 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 
 
-def figures(log):
+def figures(text):
     """The figures a bench printed once; names printed many times are the steps of its measures."""
     found = []
-    for line in log.read_text().splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) != "cpu_s":
             found.append((match.group(1), match.group(2)))
@@ -28,20 +28,21 @@ def section(run):
     commit = (run / "commit.txt").read_text().strip()
     lines = [f"## {run.name}", "", f"`{command}` on commit {commit} exited with {status}.", ""]
     spec = run / "out" / "spec"
-    table = spec / "table.md"
+    table = (spec / "table.md").read_text().strip() if (spec / "table.md").exists() else ""
     # a run of benches with no row leaves only the table's heading
-    if table.exists() and len(table.read_text().strip().splitlines()) > 2:
-        lines += [table.read_text().strip(), ""]
+    if len(table.splitlines()) > 2:
+        lines += [table, ""]
     logs = sorted(spec.glob("*/*/command.log")) + sorted(spec.glob("*/*/run.log"))
     if not logs:
         tail = (run / "sim.log").read_text().splitlines()[-15:] if (run / "sim.log").exists() else ["no log"]
         lines += ["No bench ran. End of the log:", "", "```", *tail, "```", ""]
     for log in logs:
         bench, corner = log.parent.parent.name, log.parent.name
-        printed = figures(log)
+        text = log.read_text()
+        printed = figures(text)
         lines.append(f"{bench} at {corner}: " + (", ".join(f"{name} = {value}" for name, value in printed)
                                                   if printed else "no figure printed"))
-        errors = [line for line in log.read_text().splitlines() if line.startswith(f"{bench}:")]
+        errors = [line for line in text.splitlines() if line.startswith(f"{bench}:")]
         lines += [f"  {line}" for line in errors]
     return lines + [""]
 
