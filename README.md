@@ -46,7 +46,7 @@ The midpoint, supply, ripple and convert benches of one part run side by side in
 
 ## Results
 
-The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 4cb8a09, on 8 cores, whose circuits are those of this commit. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending. That run ended SIGNOFF FAIL only because three mismatch rows that it met were still listed as open, and the supply row was not; both are mended in signoff/pending. The configurations of the drawn cells were not reached in that run, because the Makefile stops at the first failing configuration.
+The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 4cb8a09, on 8 cores, whose circuits are those of this commit. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The whole table of that run is signoff's spec/table.md, and every row that is not met is listed with its reason in signoff/pending. That run ended SIGNOFF FAIL only because three mismatch rows that it met were still listed as open, and the supply row was not; both are mended in signoff/pending. The configurations of the drawn cells were not reached in that run, because the Makefile stops at the first failing configuration. The clean-clone run of d2b322a, with the same circuits, ended SIGNOFF OPEN for dabra.toml and SIGNOFF PASS for nc_membrane, nc_neuron, nc_reset and nc_pump, in 283.5 CPU minutes and 2505 s.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
