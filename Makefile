@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup rtl layout convert sim pytest signoff test overrange drift crossings clean
+.PHONY: setup rtl layout convert sim pytest signoff test overrange drift reference noise plots crossings clean
 
 setup:
 	bash tools/setup.sh
@@ -42,6 +42,10 @@ overrange: rtl layout
 drift: rtl layout
 	tools/run_outside.sh drift signoff sim signoff/dabra.toml drift --corner tt --samples 0
 	python3 tools/collect_runs.py doc/runs/drift.md "Temperature drift of a part trimmed at 27 C" build/runs/drift
+
+reference: rtl layout
+	tools/run_outside.sh reference signoff sim signoff/dabra.toml reference --corner tt --samples 0
+	python3 tools/collect_runs.py doc/runs/reference.md "Reference-current shift and waveforms of a part trimmed at tt" build/runs/reference
 
 CROSSED := neuron pump membrane pdnode stability
 CROSS_CORNERS := slow fast_low slow_fast_passives fast_slow_passives

@@ -100,6 +100,7 @@ class Setting:
     vdd: float | None = None
     temp: float | None = None
     ripple: float = 0.0
+    iref: float = 100e-9
 
 
 @dataclass
@@ -172,7 +173,8 @@ class Part:
 
     def deck(self, name, setting, values):
         text = bench_deck(self, name)
-        text = set_params(text, {"trim": setting.trim, "gain": setting.gain, "ripple": setting.ripple, **values})
+        text = set_params(text, {"trim": setting.trim, "gain": setting.gain, "ripple": setting.ripple,
+                                 "iref": setting.iref, **values})
         # supply and temperature away from the corner's own, after signoff's header sets them
         moved = [f".param vdd={setting.vdd}"] * (setting.vdd is not None) + [f".temp {setting.temp}"] * (setting.temp is not None)
         if moved:
@@ -455,6 +457,37 @@ def drift(part):
         report(f"code_1u_{temp}c", WINDOW / period)
 
 
+REFERENCES = (90e-9, 100e-9, 110e-9)
+WAVEFORM_SPAN = 1.2e-6
+
+
+def reference(part):
+    """Steady 500 nA code of the trimmed part at each reference current, then its waveforms at 100 nA."""
+    codes, _, figures = search(part)
+    for name, value in figures:
+        report(name, value)
+    steady = {}
+    for current in REFERENCES:
+        (period,), _ = part.steady(Setting(trim=codes.pump, gain=codes.gain, iref=current), [500e-9])
+        steady[current] = WINDOW / period
+        report(f"code_500n_iref{current * 1e9:.0f}n", steady[current])
+    nominal = steady[100e-9]
+    for current in (90e-9, 110e-9):
+        report(f"shift_iref{current * 1e9:.0f}n_lsb", steady[current] - nominal)
+
+    # mem, spike, rst and the pump's steering gate over about 1 us after the core has settled
+    folder = part.new_folder()
+    start = SETTLE + 4 * nominal_period(500e-9)
+    values = {"iin": 500e-9, "tstart": start, "tstop": start + WAVEFORM_SPAN}
+    run_ngspice(folder, part.deck("waveform", Setting(trim=codes.pump, gain=codes.gain), values), "waveform")
+    time, traces = read_waveforms(folder / "waveforms.txt")
+    spikes = pulse_times(time, traces[1], part.vdd / 2)
+    if len(spikes) < 2:
+        raise SimulationError(f"{len(spikes)} pulses in the waveform run")
+    report("waveform_pulses", len(spikes))
+    report("waveform_code_500n", WINDOW * (len(spikes) - 1) / (spikes[-1] - spikes[0]))
+
+
 def settle_time(times, supply_time, supply, tolerance=0.01, tail=10):
     """Time from the supply's 90% crossing until every later interval is within tolerance of the final one."""
     final_level = supply[-1]
@@ -604,7 +637,7 @@ def report_cpu():
 
 def main(argv=None):
     benches = {"midpoint": midpoint, "supply": supply, "ripple": ripple, "convert": convert,
-               "power": power, "overrange": overrange, "drift": drift}
+               "power": power, "overrange": overrange, "drift": drift, "reference": reference}
     parser = argparse.ArgumentParser(prog="python3 -m dabra.converter")
     parser.add_argument("bench", choices=sorted(benches) + ["deck"])
     parser.add_argument("deck", nargs="?", choices=sorted(POSTS))
