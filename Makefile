@@ -47,6 +47,13 @@ reference: rtl layout
 	tools/run_outside.sh reference signoff sim signoff/dabra.toml reference --corner tt --samples 0
 	python3 tools/collect_runs.py doc/runs/reference.md "Reference-current shift and waveforms of a part trimmed at tt" build/runs/reference
 
+NOISE_CORNERS := tt slow fast
+noise: layout
+	@for corner in $(NOISE_CORNERS); do \
+		tools/run_outside.sh noise_$$corner signoff sim signoff/dabra.toml noise --corner $$corner --samples 0; \
+	done
+	python3 tools/collect_runs.py doc/runs/noise.md "Input path noise estimate" $(addprefix build/runs/noise_,$(NOISE_CORNERS))
+
 CROSSED := neuron pump membrane pdnode stability
 CROSS_CORNERS := slow fast_low slow_fast_passives fast_slow_passives
 crossings: rtl layout
