@@ -54,6 +54,14 @@ noise: layout
 	done
 	python3 tools/collect_runs.py doc/runs/noise.md "Input path noise estimate" $(addprefix build/runs/noise_,$(NOISE_CORNERS))
 
+# the model's run folders, one per corner, and the reference run: make plots RAMPS="tt=DIR slow=DIR fast=DIR"
+RAMPS ?=
+WAVEFORMS ?= build/runs/reference
+plots:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.6"
+	python3 -m pytest -q tests/check_plots.py
+	python3 tools/plots.py $(addprefix --ramp=,$(RAMPS)) --waveforms $(WAVEFORMS) --out doc
+
 CROSSED := neuron pump membrane pdnode stability
 CROSS_CORNERS := slow fast_low slow_fast_passives fast_slow_passives
 crossings: rtl layout
