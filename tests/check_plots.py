@@ -94,6 +94,26 @@ def test_missing_corner_fails(runs):
     assert main(ramps[:2] + waveforms + ["--out", str(base / "doc")]) == 1
 
 
+def test_waveforms_alone_are_written(runs):
+    base, _, waveforms = runs
+    assert main(waveforms + ["--out", str(base / "doc")]) == 0
+    assert png_size(base / "doc" / "waveforms.png") == (800, 500)
+    assert not (base / "doc" / "code_input.png").exists()
+
+
+def test_nothing_named_fails(tmp_path):
+    assert main(["--out", str(tmp_path / "doc")]) == 1
+
+
+def test_garbled_waveforms_fail(runs):
+    base, ramps, waveforms = runs
+    path = base / "reference" / "run4" / "waveforms.txt"
+    lines = path.read_text().splitlines()
+    lines[10] = lines[10].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    assert main(ramps + waveforms + ["--out", str(base / "doc")]) == 1
+
+
 def test_missing_waveforms_fail(runs):
     base, ramps, _ = runs
     assert main(ramps + ["--waveforms", str(base / "nowhere"), "--out", str(base / "doc")]) == 1

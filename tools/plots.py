@@ -125,35 +125,49 @@ def corner_folders(pairs):
     return folders
 
 
+def ramp_plots(pairs, out):
+    from dabra.linearity import linearity
+
+    folders = corner_folders(pairs)
+    ramps = {corner: read_ramp(find_one(folders[corner], "ramp_trimmed.txt", corner)) for corner in CORNERS}
+    results = {}
+    for corner in LINEARITY_CORNERS:
+        _, currents, codes = ramps[corner]
+        results[corner] = linearity(currents, codes)
+        print(f"inl_max_{corner}_lsb = {results[corner].inl_max:.4g}")
+        print(f"dnl_max_{corner}_lsb = {results[corner].dnl_max:.4g}")
+    plot_codes(ramps, out / "code_input.png")
+    plot_linearity(results, out / "linearity.png")
+    return [out / "code_input.png", out / "linearity.png"]
+
+
 def main(argv=None):
+    # the ramps of all three corners go together, and the waveforms may be drawn on their own
     parser = argparse.ArgumentParser(prog="python3 tools/plots.py")
     parser.add_argument("--ramp", action="append", default=[], metavar="CORNER=FOLDER")
-    parser.add_argument("--waveforms", required=True, metavar="FOLDER")
+    parser.add_argument("--waveforms", metavar="FOLDER")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
     try:
+        if not arguments.ramp and not arguments.waveforms:
+            raise ValueError("nothing to plot: name the model's ramps, the waveform run or both")
         import matplotlib
         matplotlib.use("Agg")
-        from dabra.linearity import linearity
-
-        folders = corner_folders(arguments.ramp)
-        ramps = {corner: read_ramp(find_one(folders[corner], "ramp_trimmed.txt", corner)) for corner in CORNERS}
-        waveforms = find_one(arguments.waveforms, "waveforms.txt")
-        results = {}
-        for corner in LINEARITY_CORNERS:
-            _, currents, codes = ramps[corner]
-            results[corner] = linearity(currents, codes)
-            print(f"inl_max_{corner}_lsb = {results[corner].inl_max:.4g}")
-            print(f"dnl_max_{corner}_lsb = {results[corner].dnl_max:.4g}")
 
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
-        plot_codes(ramps, out / "code_input.png")
-        plot_linearity(results, out / "linearity.png")
-        plot_waveforms(waveforms, out / "waveforms.png")
+        written = []
+        waveforms = find_one(arguments.waveforms, "waveforms.txt") if arguments.waveforms else None
+        if arguments.ramp:
+            written += ramp_plots(arguments.ramp, out)
+        if waveforms:
+            plot_waveforms(waveforms, out / "waveforms.png")
+            written.append(out / "waveforms.png")
     except (OSError, ValueError, ImportError) as failure:
         print(f"plots: {failure}", file=sys.stderr)
         return 1
+    for path in written:
+        print(f"plots: wrote {path}", file=sys.stderr)
     return 0
 
 
