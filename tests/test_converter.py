@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from dabra.converter import (Levels, SimulationError, code_shift, high_and_low_times, midpoint_error, pump_intervals,
-                             set_params, settle_time, settled_periods)
+from dabra.converter import (Levels, Part, Setting, SimulationError, code_shift, high_and_low_times, midpoint_error,
+                             pump_intervals, set_params, settle_time, settled_periods)
 from dabra.loop import insert_probe
 
 
@@ -207,3 +207,26 @@ def test_high_and_low_times_leave_out_what_comes_before_the_release():
     high, low = high_and_low_times(time, voltage, 0.6, after=1e-9)
     assert high == pytest.approx(3e-9, abs=1e-11)
     assert low == pytest.approx(17e-9, abs=1e-11)
+
+
+def parameters(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            found.update(word.split("=", 1) for word in line.split()[1:])
+    return found
+
+
+def test_reference_current_reaches_the_decks(tmp_path):
+    part = Part(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    window = part.deck("window", Setting(iref=90e-9), Levels.plan([500e-9], [3e-6]).params())
+    waveform = part.deck("waveform", Setting(iref=110e-9), {"iin": 500e-9, "tstart": 2e-6, "tstop": 3e-6})
+    assert float(parameters(window)["iref"]) == pytest.approx(90e-9)
+    assert float(parameters(waveform)["iref"]) == pytest.approx(110e-9)
+    assert float(parameters(waveform)["tstart"]) == pytest.approx(2e-6)
+
+
+def test_default_reference_current_is_the_decks_own(tmp_path):
+    part = Part(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    for name in ("window", "power", "convert"):
+        assert float(parameters(part.deck(name, Setting(), {}))["iref"]) == pytest.approx(100e-9)
