@@ -61,7 +61,7 @@ The pulse counter is 13 bits wide, is clocked by spike and carries a registered 
 | Window clock clk | | 1 | | MHz |
 | Conversion rate | | 50 | | kS/s |
 
-vddd is taken at the level of vdda at every corner. The photodiode is the kit's n+/p-substrate diode (dantenna, 73 um square, about 4.6 pF at 0.2 V). The benches feed iref through 1 Gohm and 1 pF to vdda, as the output of a PMOS mirror would, clk through 50 ohm with 1 ns edges, and the gain and trim pins through 1 kohm. The digital supply's first gate on spike is the kit's sg13g2_buf_4.
+vddd is taken at the level of vdda at every corner. The photodiode is the kit's n+/p-substrate diode (dantenna, 73 um square, about 4.6 pF at 0.2 V). The benches feed iref through 1 Gohm and 1 pF to vdda, as the output of a PMOS mirror would, clk through 50 ohm with 1 ns edges, and the gain and trim pins through 1 kohm. spike drives the kit's sg13g2_buf_4 on vddd as the first gate of dabra_ctrl.
 
 ## Operation
 
