@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup rtl layout convert sim pytest signoff test overrange drift crossings clean
+.PHONY: setup rtl layout convert sim pytest signoff test overrange drift reference noise plots crossings clean
 
 setup:
 	bash tools/setup.sh
@@ -42,6 +42,25 @@ overrange: rtl layout
 drift: rtl layout
 	tools/run_outside.sh drift signoff sim signoff/dabra.toml drift --corner tt --samples 0
 	python3 tools/collect_runs.py doc/runs/drift.md "Temperature drift of a part trimmed at 27 C" build/runs/drift
+
+reference: rtl layout
+	tools/run_outside.sh reference signoff sim signoff/dabra.toml reference --corner tt --samples 0
+	python3 tools/collect_runs.py doc/runs/reference.md "Reference-current shift and waveforms of a part trimmed at tt" build/runs/reference
+
+NOISE_CORNERS := tt slow fast
+noise: layout
+	@for corner in $(NOISE_CORNERS); do \
+		tools/run_outside.sh noise_$$corner signoff sim signoff/dabra.toml noise --corner $$corner --samples 0; \
+	done
+	python3 tools/collect_runs.py doc/runs/noise.md "Input path noise estimate" $(addprefix build/runs/noise_,$(NOISE_CORNERS))
+
+# the model's run folders, one per corner, and the reference run: make plots RAMPS="tt=DIR slow=DIR fast=DIR"
+RAMPS ?=
+WAVEFORMS ?= build/runs/reference
+plots:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.6"
+	python3 -m pytest -q tests/check_plots.py
+	python3 tools/plots.py $(addprefix --ramp=,$(RAMPS)) --waveforms $(WAVEFORMS) --out doc
 
 CROSSED := neuron pump membrane pdnode stability
 CROSS_CORNERS := slow fast_low slow_fast_passives fast_slow_passives
