@@ -67,6 +67,9 @@ def flow(folder):
     platform = Path(home, "platforms", PLATFORM)
     settings = [f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={folder}",
                 f"DABRA_ROOT={ROOT}", f"FLOW_HOME={home}"]
+    # the flow repairs at the same two Liberty files that the slack is read at
+    settings += [f"{corner.upper()}_LIB_FILES={platform / 'lib' / liberty}"
+                 for corner, liberty in LIBERTY.items()]
     run(["make", "-C", home] + settings, folder, "flow.log")
 
     results = folder / "results" / PLATFORM / DESIGN / "base"

@@ -8,7 +8,7 @@ export VERILOG_FILES = $(DABRA_ROOT)/rtl/dabra_ctrl.sv
 export SDC_FILE = $(DABRA_ROOT)/flow/dabra_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# timing corners
+# timing corners, whose Liberty files are set on the command line
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -101,11 +101,10 @@ module dabra_ctrl_scoreboard #(
     valid_before = (valid === 1'b1);
   end
 
-  // The DUT latches at t the count that its first synchroniser stage sampled two edges earlier,
-  // so a window is bounded by those sampling edges. A spike edge at the same time as one can
-  // fall on either side, which leaves a range of possible sampled counts. The range is carried
-  // from window to window, so a pulse lost or counted twice shows even where each window alone
-  // would pass.
+  // dabra_ctrl latches the count that its first synchroniser stage sampled two clk edges before,
+  // and a spike edge at the same time as that sampling edge may fall on either side of it, so the
+  // range of possible sampled counts is carried from window to window, and a pulse lost or counted
+  // twice shows even where each window alone would pass
   task automatic check_window(input longint latch);
     longint stop = latch - SAMPLE_LATENCY * CLOCK_PERIOD;
     longint start = stop - WINDOW;
