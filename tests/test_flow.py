@@ -59,3 +59,10 @@ def test_garbled_route_metrics_fail():
         read_route_violations("", json.dumps({"detailedroute__route__drc_errors__iter:0": 0}))
     with pytest.raises(FlowError):
         read_route_violations("", json.dumps({"detailedroute__route__drc_errors": "0"}))
+
+
+def test_flow_without_its_home_fails(tmp_path, monkeypatch):
+    from dabra.flow import flow
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "empty"))
+    with pytest.raises(FlowError):
+        flow(tmp_path)

@@ -37,3 +37,10 @@ def test_garbled_count_fails():
 def test_reset_bench_passes_on_the_design(tmp_path):
     from dabra.logic import run_bench
     assert run_bench("reset", tmp_path) == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_missing_source_fails(tmp_path, monkeypatch):
+    from dabra import logic
+    monkeypatch.setitem(logic.BENCHES, "reset", ("dabra_ctrl_reset_tb", ["rtl/missing_bench.sv"]))
+    with pytest.raises(BenchError):
+        logic.run_bench("reset", tmp_path)
