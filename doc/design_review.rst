@@ -21,7 +21,7 @@ The plan was read against the specification before design work started, and agai
      - Detection delay spreads by 3 to 15 ns between 125 and 875 nA, and a model with one dead time misses the transistors.
      - serious
      - Fast detector output stage with early feedback from the detector node. The trim fits three currents.
-     - neuron bench (lost time at three slopes), midpoint rows. The model and its agreement rows are not built yet.
+     - neuron bench (lost time at three slopes), midpoint rows, model bench (lost time at three slopes with the core's blocks attached), model_agreement row at every corner with the agreement at 125 and 875 nA printed
    * - R3
      - A spike that stays high leaves an edge-started one-shot idle, and a withdrawn reset kick moves the code.
      - serious
@@ -41,7 +41,7 @@ The plan was read against the specification before design work started, and agai
      - A source-gate threshold and the capacitor corner give a gain of 1.4 to 1.5 at fast and 0.8 at slow.
      - serious for the range, no row fails
      - Kept and reported. The function row is a mid-range check.
-     - code at 1 uA printed by the midpoint bench at each corner. The gain_error row of the model is not built yet.
+     - code at 1 uA printed by the midpoint bench at each corner, gain_error (reported) and full scale printed by the model bench at each corner
    * - R7
      - A long common-gate device at fast and 10 nA puts the booster in triode and moves pd by 12 mV or more.
      - medium
@@ -56,7 +56,7 @@ The plan was read against the specification before design work started, and agai
      - Headroom at ss, 0 C was budgeted with the typical pd voltage.
      - medium
      - The membrane branch keeps about 0.2 V at the slow corner.
-     - midpoint and startup rows at the slow corner. The crossing runs have not been made.
+     - midpoint and startup rows at the slow corner, block benches at the crossing corners (doc/runs/crossings.md)
    * - R10
      - 100 nA bias legs slewing 2 pF of line decoupling take about 14 us to start.
      - low
@@ -76,7 +76,7 @@ The plan was read against the specification before design work started, and agai
      - The 4 ns spike constraint assumed a 4 ns dead time while the plan allowed 3 ns.
      - low
      - Shortest pulse spacing of 4 ns or more by design.
-     - shortest spacing printed by the neuron bench. The over-range run at 20 uA has not been made.
+     - shortest spacing printed by the neuron bench, over-range run at 20 uA at fast (doc/runs/overrange.md)
    * - R14
      - CI needs about 100 CPU minutes, 50 minutes or more on two cores.
      - low
@@ -96,12 +96,12 @@ The plan was read against the specification before design work started, and agai
      - With no base copy, code 0 steers nothing and code 4 gives 1.9 ns against 3 to 8 ns of lost time.
      - serious
      - A base copy of 7 of 64 fingers that is always steered, plus binary copies of 1, 2 and 4 fingers.
-     - midpoint rows with the residual printed at codes 0 and 7. The model inl row is not built yet.
+     - midpoint rows with the residual printed at codes 0 and 7, inl row on the model at slow and fast
    * - R18
      - The reset step kicks vg through the common-gate overlap and adds about 1.7 ns of lost time that a neuron-only model misses.
      - serious
      - Lost time measured with the conveyor, photodiode model and real vg attached, and counted in the trim span.
-     - neuron bench with the conveyor attached. The model_agreement row is not built yet.
+     - neuron bench with the conveyor attached, and the model bench's lost-time deck with the conveyor, photodiode model, real vg and the core's membrane and pump, model_agreement row at every corner
    * - R19
      - The code at 1 uA is 255 (1 - s), and function_typical fails for a compensated lost time above 8 ns.
      - serious
@@ -116,7 +116,7 @@ The plan was read against the specification before design work started, and agai
      - The split between the common-gate device and its copies follows their drain voltages, and a dump at vdda lowers the membrane current during the ramp.
      - minor
      - Dump node near the membrane's mean voltage. The pump bench reports charge per pump interval on a real membrane ramp.
-     - pump bench. The model_agreement row is not built yet.
+     - pump bench, its deck rerun by the model bench for the charge per code on a real membrane ramp, model_agreement row
    * - R22
      - The detection delay of the first cell follows the membrane slope, because the threshold device's excess current charges the detector node. Its fitted lost time was about 12 ns at tt, 18 ns at slow and 10 ns at fast, above the pump's span, and midpoint missed at tt, at slow and in the mismatch run.
      - serious
@@ -131,7 +131,7 @@ The plan was read against the specification before design work started, and agai
      - spike is high for 0.25 to 0.70 ns, shorter than the kit's flip-flop needs at a slow edge.
      - serious
      - High and low times of 2 ns or more into the kit's buffer that takes spike into dabra_ctrl.
-     - spike_high and spike_low rows, printed by convert at every corner. The flow's pulse-width check is not built yet.
+     - spike_high and spike_low rows, printed by convert at every corner, and the flow, which times spike with a 2 ns high time
    * - R25
      - The pump's 1-finger bit lowered tau_p, its span was 3.4 to 5.6 ns at tt against about 12 ns of lost time, and at fast tau_p went negative at 125 nA.
      - serious
@@ -145,8 +145,8 @@ The plan was read against the specification before design work started, and agai
    * - R27
      - startup and the 20 uA over-range run stopped at fast with "timestep too small" at every step limit, and the convert deck twice stopped with "time reversal in Icarus Shim VPI".
      - serious
-     - Tighter charge and current tolerances, wiring on the regenerating nodes, no retry, and a stop voids the run. The core decks at slow still stop at the pump's trip, and the cause is not found.
-     - startup row at every corner, convert at every corner. The rows fed by the core decks at slow are listed in signoff/pending, and the over-range run has not been made.
+     - Tighter charge and current tolerances, wiring on the regenerating nodes, no retry, and a stop voids the run. The pump's trip regenerates through a longer pull-up (doc/notes/pump-trip-timestep.md).
+     - startup row at every corner, convert at every corner, over-range run at 20 uA at fast (doc/runs/overrange.md)
    * - R28
      - CI took 207 CPU minutes, about 104 minutes on a 2-core machine before the model, the flow and the drawn cells are added.
      - serious (budget)
@@ -171,7 +171,7 @@ The plan was read against the specification before design work started, and agai
      - The first pump moved about 0.33 fC per steered copy per pulse, which reads as 2.6 ns of tau_p at 125 nA and 0.37 ns at 875 nA.
      - serious
      - Dummies on the steering switches. The pump bench separates the charge proportional to the input from the constant part.
-     - pump bench (charge_const_fc, pump_ratio row). The model's agreement at 125 and 875 nA is not built yet.
+     - pump bench (charge_const_fc, pump_ratio row), the constant part taken by the model, and the model's agreement printed at 125 and 875 nA
    * - R33
      - A 2 ns spike and its hold make the lost time 5 ns or more, while a pump interval of about 19 ns at fast gave tau_p(7) of 5.35 ns, with no step to spare.
      - serious
@@ -201,19 +201,19 @@ A second reading of the plan against the specification found four more cases. No
      - With a gain of 1.4 a fast part reads 255 from about 0.7 uA, and no row sees the lost top of the range.
      - serious
      - The switchable membrane is brought forward as the gain trim (R23, R30), and the full scale is held between 220 and 236 on the raw code.
-     - full_scale and full_scale_mismatch rows. The model's INL, which must count an input below 1 uA that reads 255 as an error, is not built yet.
+     - full_scale and full_scale_mismatch rows, and the model's INL, which counts an input below 1 uA that reads 255 as an error of its distance from the endpoint line
    * - S2
      - Nothing holds spike to a width that clocks the counter, because Icarus counts an edge of any width.
      - serious
      - Minimum high and low times of 2 ns into the kit's buffer (R24).
-     - spike_high and spike_low rows at every corner. The flow's pulse-width check with the measured high time is not built yet.
+     - spike_high and spike_low rows at every corner, and the flow, which takes the 2 ns that the spike_high row holds as spike's high time
    * - S3
      - A signed error meets an upper limit whatever its size when it is negative.
      - serious
      - Midpoint, supply and ripple figures are absolute values, so the worst sample is the largest in size. Their measurement code is tested with errors of both signs.
-     - tests of midpoint_error and code_shift. The model's agreement figure is not built yet and must be absolute too.
+     - tests of midpoint_error and code_shift, and the model's agreement figure, which is an absolute value
    * - S4
      - Rows that the specification wants on the extracted core are judged only on the schematic, and no configuration asks for DRC or LVS.
      - serious
      - Each drawn cell gets a configuration of kind analog with a row on that cell, and its layout key in signoff/dabra.toml so that every row is simulated on the extracted cells.
-     - not built yet, listed in signoff/pending
+     - signoff/nc_membrane.toml, nc_neuron.toml, nc_reset.toml and nc_pump.toml (DRC, LVS and one row each), and parasitics = "c" on the four drawn cells in signoff/dabra.toml
