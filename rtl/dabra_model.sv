@@ -34,7 +34,7 @@ module dabra_model (
   end
 
   // corner parameters, one "name value" pair a line
-  reg [8*64-1:0] path;
+  reg [8*512-1:0] path;
   reg [8*32-1:0] name;
   real value;
   integer file;
