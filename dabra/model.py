@@ -26,8 +26,11 @@ RAMP_WINDOWS = 4096
 
 # band of the membrane drop below vdda in which the ramp's charge per volt is taken
 BAND = (0.05, 0.25)
-# the core deck measures three periods at each level, so that it costs about 25 pulses
-IDLE_PERIODS = 3
+# the core deck measures two periods at each level, so that its four levels cost about 30 pulses
+IDLE_PERIODS = 2
+# the core deck's last level runs at 500 nA at this gain code, which gives the charge of a gain unit
+OTHER_GAIN = 4
+IDLE_CURRENTS = (*FIT_CURRENTS, 500e-9)
 
 
 def compile_model(folder):
@@ -120,28 +123,47 @@ def split_period(currents, periods):
     return float(charge) * 1e-15, float(lost) * 1e-9
 
 
-def from_figures(units, idle, pump):
+def lost_time(rate, slopes, lost):
+    """Lost time at a membrane slope, as the model interpolates it."""
+    k = 0 if rate < slopes[1] else 1
+    return lost[k] + (lost[k + 1] - lost[k]) * (rate - slopes[k]) / (slopes[k + 1] - slopes[k])
+
+
+def from_figures(units, idle, pump, other=OTHER_GAIN, iterations=8):
     """Model parameters from the gain-unit, core and pump decks.
 
-    units is the capacitance at each gain code, idle the settled periods, membrane shares and the
-    ramp's charge per volt of the core at gain code 8 with its pump idle, and pump the figures of
-    the pump deck.
+    units is the drawn membrane's capacitance at each gain code, idle the settled periods and
+    membrane shares of the core with its pump idle (three currents at gain code 8, then 500 nA at
+    gain code other) and its ramp's charge per volt at 125 nA, and pump the figures of the pump deck.
+    The swing that a gain unit is charged through is the change of the threshold charge between the
+    two gain codes over their change of capacitance. The lost time at the other code's slope is
+    taken from the three at code 8, so the swing is found by iteration.
     """
     share = idle["shares"][1]
     membrane_currents = [share * current for current in FIT_CURRENTS]
-    charge, _ = split_period(membrane_currents, idle["periods"])
-    capacitance = idle["capacitance"]
-    if not charge > 0 or not capacitance > 0:
-        raise SimulationError(f"charge {charge:.3g} C or capacitance {capacitance:.3g} F is not positive")
+    charge, _ = split_period(membrane_currents, idle["periods"][:3])
+    lost = [period - charge / current for period, current in zip(idle["periods"][:3], membrane_currents)]
+    band = idle["capacitance"]
+    if not charge > 0 or not band > 0:
+        raise SimulationError(f"charge {charge:.3g} C or capacitance {band:.3g} F is not positive")
 
-    # a gain unit adds its capacitance at the swing of the ramp at code 8
-    threshold = [charge * (capacitance + units[code] - units[GAIN_NOMINAL]) / capacitance for code in GAIN_CODES]
-    lost = [period - charge / current for period, current in zip(idle["periods"], membrane_currents)]
-    return Blocks(threshold=threshold, swing=charge / capacitance, share=share,
-                  slope=[current / capacitance for current in membrane_currents], lost=lost,
+    step = units[other] - units[GAIN_NOMINAL]
+    current = share * IDLE_CURRENTS[3]
+    swing = charge / band
+    for _ in range(iterations):
+        slopes = [value * swing / charge for value in membrane_currents]
+        charge_other = charge + swing * step
+        charge_other = current * (idle["periods"][3] - lost_time(current * swing / charge_other, slopes, lost))
+        swing = (charge_other - charge) / step
+    if not swing > 0:
+        raise SimulationError(f"the swing of a gain unit, {swing:.3g} V, is not positive")
+
+    threshold = [charge + swing * (units[code] - units[GAIN_NOMINAL]) for code in GAIN_CODES]
+    return Blocks(threshold=threshold, swing=swing, share=share,
+                  slope=[value * swing / charge for value in membrane_currents], lost=lost,
                   tau=[pump[f"tau_ns_code{code}"] * 1e-9 for code in PUMP_CODES],
                   charge_constant=pump["charge_const_fc"] * 1e-15, pump_interval=pump["tp_ns"] * 1e-9,
-                  capacitance=capacitance)
+                  capacitance=charge / swing)
 
 
 def parse_figures(output, names):
@@ -217,11 +239,12 @@ def idle_figures(time, spike, rst, drop, conveyor, levels, vdd, periods=IDLE_PER
 
 
 def core_idle(part):
-    """The core at gain code 8 with its pump idle, at the three fit currents in one stepped transient."""
-    lengths = [settle(index) + (IDLE_PERIODS + 1.5) * nominal_period(current) for index, current in enumerate(FIT_CURRENTS)]
-    levels = Levels.plan(list(FIT_CURRENTS), lengths)
+    """The core with its pump idle, at the three fit currents at gain code 8 and at 500 nA at the other
+    gain code, in one stepped transient."""
+    lengths = [settle(index) + (IDLE_PERIODS + 1.5) * nominal_period(current) for index, current in enumerate(IDLE_CURRENTS)]
+    levels = Levels.plan(list(IDLE_CURRENTS), lengths)
     folder = part.new_folder()
-    run_ngspice(folder, part.deck("core_idle", Setting(), levels.params()), "core_idle")
+    run_ngspice(folder, part.deck("core_idle", Setting(), {**levels.params(), "other": OTHER_GAIN}), "core_idle")
     time, (spike, rst, mem, supply, conveyor) = read_waveforms(folder / "core_idle.txt")
     return idle_figures(time, spike, rst, supply - mem, conveyor, levels, part.vdd)
 
@@ -350,6 +373,8 @@ def bench(part):
     report("threshold_fc", blocks.threshold[codes.gain] * 1e15)
     report("threshold_code8_fc", blocks.threshold[GAIN_NOMINAL] * 1e15)
     report("membrane_ff", blocks.capacitance * 1e15)
+    report("membrane_band_ff", idle["capacitance"] * 1e15)
+    report(f"threshold_code{OTHER_GAIN}_fc", blocks.threshold[OTHER_GAIN] * 1e15)
     report("swing_mv", blocks.swing * 1e3)
     report("membrane_share", blocks.share)
     for index, label in enumerate(("125n", "500n", "875n")):

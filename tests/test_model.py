@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from dabra.converter import Levels, Setting, SimulationError
-from dabra.model import (Blocks, ModelPart, compile_model, from_figures, records, spike_times, split_period,
-                         windows)
+from dabra.model import (Blocks, ModelPart, compile_model, from_figures, lost_time, records, spike_times,
+                         split_period, windows)
 
 SHARE = 0.73
 SWING = 0.4
@@ -133,17 +133,25 @@ def test_split_period_recovers_charge_and_lost_time():
         split_period(currents, [1e-7, -1e-7, 1e-7])
 
 
-def test_threshold_per_code_from_the_unit_capacitance():
+@pytest.mark.parametrize("lost", [(7e-9, 7e-9, 7e-9), (7e-9, 6e-9, 8e-9)])
+def test_threshold_per_code_from_the_unit_capacitance(lost):
     units = [100e-15 + code * 10e-15 for code in range(16)]
     currents = np.array(CURRENTS) * SHARE
-    periods = 80e-15 / currents + np.array([7e-9, 6e-9, 7e-9])
-    idle = {"periods": list(periods), "shares": [SHARE] * 3, "capacitance": 200e-15}
+    swing, charge = 0.4, 80e-15
+    periods = list(charge / currents + np.array(lost))
+    # the fourth level at gain code 4, with the lost time of its steeper slope
+    other = charge - swing * 40e-15
+    membrane = SHARE * 500e-9
+    slopes = [current * swing / charge for current in currents]
+    periods.append(other / membrane + lost_time(membrane * swing / other, slopes, list(lost)))
+    idle = {"periods": periods, "shares": [SHARE] * 4, "capacitance": 190e-15}
     pump = {"tp_ns": 47.0, "charge_const_fc": -0.1, **{f"tau_ns_code{code}": 5.0 + code for code in range(8)}}
     result = from_figures(units, idle, pump)
-    charge = result.threshold[8]
-    assert result.swing == pytest.approx(charge / 200e-15)
-    assert result.threshold[2] == pytest.approx(charge * (200e-15 - 60e-15) / 200e-15)
-    assert result.threshold[11] == pytest.approx(charge * (200e-15 + 30e-15) / 200e-15)
-    assert np.mean(result.lost) == pytest.approx(np.mean(periods - charge / currents))
+    fitted = result.threshold[8]
+    assert result.swing == pytest.approx(swing, rel=1e-3)
+    assert result.threshold[4] - fitted == pytest.approx(-swing * 40e-15, rel=1e-3)
+    assert result.threshold[11] - fitted == pytest.approx(swing * 30e-15, rel=1e-3)
+    assert result.capacitance == pytest.approx(fitted / result.swing)
+    assert np.mean(result.lost) == pytest.approx(np.mean(periods[:3] - fitted / currents))
     assert result.tau[3] == pytest.approx(8e-9)
     assert result.charge_constant == pytest.approx(-0.1e-15)
