@@ -24,13 +24,13 @@ WINDOW_LAG = 2 * CLOCK
 # 16 windows for each 3.9 nA of input
 RAMP_WINDOWS = 4096
 
-# band of the membrane drop below vdda in which the ramp's charge per volt is taken
-BAND = (0.05, 0.25)
 # the core deck measures two periods at each level, so that its four levels cost about 30 pulses
-IDLE_PERIODS = 2
+CORE_PERIODS = 2
 # the core deck's last level runs at 500 nA at this gain code, which gives the charge of a gain unit
 OTHER_GAIN = 4
-IDLE_CURRENTS = (*FIT_CURRENTS, 500e-9)
+CORE_CURRENTS = (*FIT_CURRENTS, 500e-9)
+# first guess of the swing through which a gain unit is charged
+SWING_GUESS = 0.4
 
 
 def compile_model(folder):
@@ -129,41 +129,50 @@ def lost_time(rate, slopes, lost):
     return lost[k] + (lost[k + 1] - lost[k]) * (rate - slopes[k]) / (slopes[k + 1] - slopes[k])
 
 
-def from_figures(units, idle, pump, other=OTHER_GAIN, iterations=8):
+def from_figures(units, core, pump, other=OTHER_GAIN, iterations=8):
     """Model parameters from the gain-unit, core and pump decks.
 
-    units is the drawn membrane's capacitance at each gain code, idle the settled periods and
-    membrane shares of the core with its pump idle (three currents at gain code 8, then 500 nA at
-    gain code other) and its ramp's charge per volt at 125 nA, and pump the figures of the pump deck.
-    The swing that a gain unit is charged through is the change of the threshold charge between the
-    two gain codes over their change of capacitance. The lost time at the other code's slope is
-    taken from the three at code 8, so the swing is found by iteration.
+    units is the drawn membrane's capacitance at each gain code, core the settled periods, membrane
+    shares and pump charges per period of the core at pump code 4 (three currents at gain code 8,
+    then 500 nA at gain code other), and pump the figures of the pump deck.
+
+    The pump's charge at code 4 is fitted as tau I_m + q0 on the core's own membrane, and the other
+    codes add the steps of tau_p from the pump deck. Each period with the pump's charge added back
+    gives the threshold charge and the lost time. The swing that a gain unit is charged through is
+    the change of the threshold charge between the two gain codes over their change of capacitance.
+    The lost time at the other code's slope depends on the swing, so the swing is found by iteration.
     """
-    share = idle["shares"][1]
-    membrane_currents = [share * current for current in FIT_CURRENTS]
-    charge, _ = split_period(membrane_currents, idle["periods"][:3])
-    lost = [period - charge / current for period, current in zip(idle["periods"][:3], membrane_currents)]
-    band = idle["capacitance"]
-    if not charge > 0 or not band > 0:
-        raise SimulationError(f"charge {charge:.3g} C or capacitance {band:.3g} F is not positive")
+    share = core["shares"][1]
+    membrane_currents = np.array([share * current for current in FIT_CURRENTS])
+    charges = np.array(core["pump_charges"][:3])
+    # solved in ns and fC, so that the columns are of order one
+    (tau, constant), *_ = np.linalg.lstsq(np.column_stack([membrane_currents / 1e-6, np.ones(3)]),
+                                          charges / 1e-15, rcond=None)
+    tau, constant = float(tau) * 1e-9, float(constant) * 1e-15
+    pumped = tau * membrane_currents + constant
+    periods = np.array(core["periods"][:3]) + pumped / membrane_currents
+    charge, _ = split_period(membrane_currents, periods)
+    if not charge > 0:
+        raise SimulationError(f"threshold charge {charge:.3g} C is not positive")
+    lost = list(periods - charge / membrane_currents)
 
     step = units[other] - units[GAIN_NOMINAL]
-    current = share * IDLE_CURRENTS[3]
-    swing = charge / band
+    current = share * CORE_CURRENTS[3]
+    swing = SWING_GUESS
     for _ in range(iterations):
-        slopes = [value * swing / charge for value in membrane_currents]
+        slopes = list(membrane_currents * swing / charge)
         charge_other = charge + swing * step
-        charge_other = current * (idle["periods"][3] - lost_time(current * swing / charge_other, slopes, lost))
+        rate = current * swing / charge_other
+        charge_other = current * (core["periods"][3] - lost_time(rate, slopes, lost)) + tau * current + constant
         swing = (charge_other - charge) / step
     if not swing > 0:
         raise SimulationError(f"the swing of a gain unit, {swing:.3g} V, is not positive")
 
     threshold = [charge + swing * (units[code] - units[GAIN_NOMINAL]) for code in GAIN_CODES]
-    return Blocks(threshold=threshold, swing=swing, share=share,
-                  slope=[value * swing / charge for value in membrane_currents], lost=lost,
-                  tau=[pump[f"tau_ns_code{code}"] * 1e-9 for code in PUMP_CODES],
-                  charge_constant=pump["charge_const_fc"] * 1e-15, pump_interval=pump["tp_ns"] * 1e-9,
-                  capacitance=charge / swing)
+    steps = [pump[f"tau_ns_code{code}"] - pump[f"tau_ns_code{PUMP_NOMINAL}"] for code in PUMP_CODES]
+    return Blocks(threshold=threshold, swing=swing, share=share, slope=list(membrane_currents * swing / charge),
+                  lost=lost, tau=[tau + step * 1e-9 for step in steps], charge_constant=constant,
+                  pump_interval=pump["tp_ns"] * 1e-9, capacitance=charge / swing)
 
 
 def parse_figures(output, names):
@@ -208,45 +217,32 @@ def charge_between(time, current, start, stop):
     return float(np.trapezoid(np.interp(points, time, current), points))
 
 
-def idle_figures(time, spike, rst, drop, conveyor, levels, vdd, periods=IDLE_PERIODS):
-    """Settled periods and membrane shares at each level, and the ramp's charge per volt at the first.
+def core_figures(time, spike, conveyor, pump, levels, vdd, periods=CORE_PERIODS):
+    """Settled periods, membrane shares and pump charges per period at each level.
 
-    The share is the conveyor's charge into mem over the measured periods against the input's. The
-    charge per volt is the conveyor's charge while the drop below vdda rises through BAND, from the
-    release of each measured period at the first level.
+    The share is the conveyor's charge into mem over the measured periods against the input's, and
+    the pump charge is the pump's charge from mem over the same periods, per period.
     """
     spikes = crossings(time, spike, vdd / 2)
-    result = {"periods": settled_periods(spikes, levels, periods), "shares": []}
-    releases = crossings(time, -rst, -vdd / 2)
-    upper, lower = crossings(time, drop, BAND[0]), crossings(time, drop, BAND[1])
+    result = {"periods": settled_periods(spikes, levels, periods), "shares": [], "pump_charges": []}
     for index, (current, start, end) in enumerate(zip(levels.currents, levels.starts, levels.ends)):
         inside = spikes[(spikes > start + settle(index)) & (spikes <= end - EDGE)][-(periods + 1):]
         moved = charge_between(time, conveyor, inside[0], inside[-1])
         result["shares"].append(moved / (current * (inside[-1] - inside[0])))
-        if index == 0:
-            slopes = []
-            for first, last in zip(inside[:-1], inside[1:]):
-                release = releases[(releases > first) & (releases < last)]
-                if release.size != 1:
-                    raise SimulationError(f"{release.size} releases of the reset in one period at {current:.3g} A")
-                top = upper[(upper > release[0]) & (upper < last)]
-                bottom = lower[(lower > release[0]) & (lower < last)]
-                if top.size == 0 or bottom.size == 0 or bottom[0] <= top[0]:
-                    raise SimulationError(f"the membrane ramp at {current:.3g} A does not pass through {BAND} V")
-                slopes.append(charge_between(time, conveyor, top[0], bottom[0]) / (BAND[1] - BAND[0]))
-            result["capacitance"] = float(np.mean(slopes))
+        result["pump_charges"].append(charge_between(time, pump, inside[0], inside[-1]) / periods)
     return result
 
 
-def core_idle(part):
-    """The core with its pump idle, at the three fit currents at gain code 8 and at 500 nA at the other
+def core_blocks(part):
+    """The core at pump code 4, at the three fit currents at gain code 8 and at 500 nA at the other
     gain code, in one stepped transient."""
-    lengths = [settle(index) + (IDLE_PERIODS + 1.5) * nominal_period(current) for index, current in enumerate(IDLE_CURRENTS)]
-    levels = Levels.plan(list(IDLE_CURRENTS), lengths)
+    lengths = [settle(index) + (CORE_PERIODS + 1.5) * nominal_period(current)
+               for index, current in enumerate(CORE_CURRENTS)]
+    levels = Levels.plan(list(CORE_CURRENTS), lengths)
     folder = part.new_folder()
-    run_ngspice(folder, part.deck("core_idle", Setting(), {**levels.params(), "other": OTHER_GAIN}), "core_idle")
-    time, (spike, rst, mem, supply, conveyor) = read_waveforms(folder / "core_idle.txt")
-    return idle_figures(time, spike, rst, supply - mem, conveyor, levels, part.vdd)
+    run_ngspice(folder, part.deck("core_blocks", Setting(), {**levels.params(), "other": OTHER_GAIN}), "core_blocks")
+    time, (spike, _, conveyor, pump) = read_waveforms(folder / "core_blocks.txt")
+    return core_figures(time, spike, conveyor, pump, levels, part.vdd)
 
 
 @dataclass
@@ -324,9 +320,9 @@ def full_scale_input(inputs, codes, result):
 def bench(part):
     # block characterisation
     units = gain_units(part)
-    idle = core_idle(part)
+    core = core_blocks(part)
     pump = pump_block(part)
-    blocks = from_figures(units, idle, pump)
+    blocks = from_figures(units, core, pump)
     parameters = part.folder.resolve() / "model_parameters.txt"
     blocks.write(parameters)
 
@@ -373,16 +369,18 @@ def bench(part):
     report("threshold_fc", blocks.threshold[codes.gain] * 1e15)
     report("threshold_code8_fc", blocks.threshold[GAIN_NOMINAL] * 1e15)
     report("membrane_ff", blocks.capacitance * 1e15)
-    report("membrane_band_ff", idle["capacitance"] * 1e15)
     report(f"threshold_code{OTHER_GAIN}_fc", blocks.threshold[OTHER_GAIN] * 1e15)
     report("swing_mv", blocks.swing * 1e3)
     report("membrane_share", blocks.share)
     for index, label in enumerate(("125n", "500n", "875n")):
         report(f"lost_ns_{label}", blocks.lost[index] * 1e9)
-        report(f"share_{label}", idle["shares"][index])
+        report(f"share_{label}", core["shares"][index])
+        report(f"pump_charge_fc_{label}", core["pump_charges"][index] * 1e15)
     for code in PUMP_CODES:
         report(f"tau_ns_code{code}", blocks.tau[code] * 1e9)
     report("charge_const_fc", blocks.charge_constant * 1e15)
+    report("tau_ns_code4_pump_bench", pump[f"tau_ns_code{PUMP_NOMINAL}"])
+    report("charge_const_fc_pump_bench", pump["charge_const_fc"])
 
 
 def main(argv=None):

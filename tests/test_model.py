@@ -134,24 +134,31 @@ def test_split_period_recovers_charge_and_lost_time():
 
 
 @pytest.mark.parametrize("lost", [(7e-9, 7e-9, 7e-9), (7e-9, 6e-9, 8e-9)])
-def test_threshold_per_code_from_the_unit_capacitance(lost):
+def test_block_figures_from_the_core_and_pump_decks(lost):
     units = [100e-15 + code * 10e-15 for code in range(16)]
     currents = np.array(CURRENTS) * SHARE
-    swing, charge = 0.4, 80e-15
-    periods = list(charge / currents + np.array(lost))
+    swing, charge, tau, constant = 0.4, 80e-15, 11e-9, -0.1e-15
+    pumped = tau * currents + constant
+    periods = list((charge - pumped) / currents + np.array(lost))
     # the fourth level at gain code 4, with the lost time of its steeper slope
     other = charge - swing * 40e-15
     membrane = SHARE * 500e-9
     slopes = [current * swing / charge for current in currents]
-    periods.append(other / membrane + lost_time(membrane * swing / other, slopes, list(lost)))
-    idle = {"periods": periods, "shares": [SHARE] * 4, "capacitance": 190e-15}
-    pump = {"tp_ns": 47.0, "charge_const_fc": -0.1, **{f"tau_ns_code{code}": 5.0 + code for code in range(8)}}
-    result = from_figures(units, idle, pump)
-    fitted = result.threshold[8]
+    periods.append((other - tau * membrane - constant) / membrane
+                   + lost_time(membrane * swing / other, slopes, list(lost)))
+    core = {"periods": periods, "shares": [SHARE] * 4, "pump_charges": list(pumped) + [tau * membrane + constant]}
+    pump = {"tp_ns": 47.0, "charge_const_fc": -0.3, **{f"tau_ns_code{code}": 5.0 + code for code in range(8)}}
+    result = from_figures(units, core, pump)
+    assert result.threshold[8] == pytest.approx(charge, rel=1e-3)
     assert result.swing == pytest.approx(swing, rel=1e-3)
-    assert result.threshold[4] - fitted == pytest.approx(-swing * 40e-15, rel=1e-3)
-    assert result.threshold[11] - fitted == pytest.approx(swing * 30e-15, rel=1e-3)
-    assert result.capacitance == pytest.approx(fitted / result.swing)
-    assert np.mean(result.lost) == pytest.approx(np.mean(periods[:3] - fitted / currents))
-    assert result.tau[3] == pytest.approx(8e-9)
-    assert result.charge_constant == pytest.approx(-0.1e-15)
+    assert result.threshold[4] == pytest.approx(other, rel=1e-3)
+    assert result.threshold[11] == pytest.approx(charge + swing * 30e-15, rel=1e-3)
+    assert result.capacitance == pytest.approx(charge / swing, rel=1e-3)
+    # a curved lost time leaves its least-squares part in the charge, and the periods stay exact
+    assert np.array(result.lost) + result.threshold[8] / currents == pytest.approx(charge / currents + np.array(lost),
+                                                                                 abs=2e-12)
+    assert np.mean(result.lost) == pytest.approx(np.mean(lost), abs=0.3e-9)
+    assert result.tau[4] == pytest.approx(tau)
+    assert result.tau[3] == pytest.approx(tau - 1e-9)
+    assert result.tau[7] == pytest.approx(tau + 3e-9)
+    assert result.charge_constant == pytest.approx(constant, abs=1e-20)

@@ -1,4 +1,4 @@
-dabra core blocks with the pump held idle, for the model's threshold charge, lost time and membrane share
+dabra core blocks with the membrane currents of conveyor and pump metered, for the model's block figures
 .param iin1=125n iin2=500n iin3=875n iin4=875n end1=8u end2=11u end3=14u tstop=14u
 .param iref=100n trim=4 gain=8 ripple=0
 * the last level runs at a second gain code, set during the edge before it
@@ -34,15 +34,15 @@ rgain1 gain1s gain1 1k
 rgain2 gain2s gain2 1k
 rgain3 gain3s gain3 1k
 
-* the blocks and wire loads of dabra_core, with the conveyor's membrane current metered
-* the pump's rst is held low, so its one-shot stays idle and every copy feeds the dump
+* the blocks and wire loads of dabra_core, with the conveyor's and the pump's membrane currents metered
 xbias iref vbn vcn vbp vcp vdda vssa nc_bias
 xconv pd memc vg vbp vcp vdda vssa nc_conveyor
 vconv mem memc 0
 xmem mem gain0 gain1 gain2 gain3 vdda vssa nc_membrane
 xneuron mem rst spike vbn vcn vbp vcp vdda vssa nc_neuron
 xreset mem spike rst vbn vbp vdda vssa nc_reset
-xpump pd vg mem vssa trim0 trim1 trim2 vbn vbp vdda vssa nc_pump
+xpump pd vg memp rst trim0 trim1 trim2 vbn vbp vdda vssa nc_pump
+vpump mem memp 0
 cwmem mem vssa 5f
 cwvg vg vssa 2f
 cwpd pd vssa 20f
@@ -61,12 +61,12 @@ xspikebuffer spike_clock spike vddd vssa sg13g2_buf_4
 .ic v(mem)={vdd} v(spike)=0 v(rst)=0
 .ic v(xreset.idle)={vdd} v(xreset.sense)={vdd} v(xreset.ramp)={vdd}
 
-.save v(spike) v(rst) v(mem) v(vdda) i(vconv)
+.save v(spike) v(rst) i(vconv) i(vpump)
 .tran 1n {tstop} 0 10n
 
 .control
 run
-wrdata core_idle.txt v(spike) v(rst) v(mem) v(vdda) i(vconv)
+wrdata core_blocks.txt v(spike) v(rst) i(vconv) i(vpump)
 shell python3 $ROOT/tools/ngspice_cpu.py
 .endc
 .end
