@@ -11,36 +11,25 @@ module dabra_model (
   localparam real SPIKE_HIGH = 3e-9;
   localparam real SPIKE_LOW_MIN = 2e-9;
 
-  // block parameters, typical values of the drawn core
-  real share = 0.7812;
-  real swing = 0.36;
+  // block parameters
+  real share;
+  real swing;
   real threshold [0:15];
   real slope [0:2];
   real lost [0:2];
   real tau [0:7];
-  real charge_constant = 0.0;
+  real charge_constant;
 
-  initial begin : typical
-    for (int code = 0; code < 16; code++)
-      threshold[code] = 0.36 * (175e-15 + code * 9.5e-15);
-    slope[0] = 0.125e-6 * 0.7812 / 251e-15;
-    slope[1] = 0.500e-6 * 0.7812 / 251e-15;
-    slope[2] = 0.875e-6 * 0.7812 / 251e-15;
-    lost[0] = 6.0e-9;
-    lost[1] = 6.5e-9;
-    lost[2] = 7.0e-9;
-    for (int code = 0; code < 8; code++)
-      tau[code] = (5 + 2 * code) * 47e-9 / 50;
-  end
-
-  // corner parameters, one "name value" pair a line
   reg [8*512-1:0] path;
   reg [8*32-1:0] name;
   real value;
   integer file;
   integer fields;
 
-  initial begin : corner
+  initial begin : parameters
+    typical();
+
+    // corner parameters, one "name value" pair a line
     if ($value$plusargs("model_parameters=%s", path)) begin
       file = $fopen(path, "r");
       if (file == 0) begin
@@ -59,6 +48,17 @@ module dabra_model (
       $fclose(file);
     end
   end
+
+  // typical values, from the model bench at tt on the drawn core (signoff sim signoff/dabra.toml model --corner tt, commit a2763bb)
+  task automatic typical();
+    share = 0.7293;
+    swing = 0.3818;
+    charge_constant = -1.1539e-16;
+    threshold = '{4.4299e-14, 4.7896e-14, 5.1645e-14, 5.5243e-14, 5.9082e-14, 6.2682e-14, 6.6434e-14, 7.0035e-14, 7.3782e-14, 7.7384e-14, 8.1058e-14, 8.4660e-14, 8.8263e-14, 9.1865e-14, 9.5539e-14, 9.9142e-14};
+    slope = '{4.7173e+05, 1.8869e+06, 3.3021e+06};
+    lost = '{1.3257e-08, 1.3887e-08, 1.2837e-08};
+    tau = '{5.7999e-09, 7.3316e-09, 9.2147e-09, 1.0591e-08, 1.2487e-08, 1.3704e-08, 1.5729e-08, 1.6842e-08};
+  endtask
 
   task automatic set_parameter(input reg [8*32-1:0] key, input real number);
     if (key == "share")
