@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from dabra.converter import (EDGE, FIGURE, FIT_CURRENTS, FIT_PERIODS, ROOT, Levels, Part, Setting, SimulationError,
-                             bench_deck, nominal_period, report, report_cpu, run_ngspice, search, settle,
+                             bench_deck, nearest_gain, nominal_period, report, report_cpu, run_ngspice, search, settle,
                              settled_periods, steady_codes)
 from dabra.linearity import TOP_CODE, gain_error, linearity
 from dabra.pulses import read_waveforms
-from dabra.trimfit import FULL_SCALE, GAIN_CODES, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW
+from dabra.trimfit import FULL_SCALE, GAIN_CODES, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW, fit_trim
 
 SOURCES = ("rtl/dabra_model.sv", "rtl/dabra_ctrl.sv", "rtl/dabra_model_run.sv")
 PICOSECOND = 1e-12
@@ -26,7 +26,7 @@ RAMP_WINDOWS = 4096
 
 # the core deck measures two periods at each level, so that its four levels cost about 30 pulses
 CORE_PERIODS = 2
-# the core deck's last level runs at 500 nA at this gain code, which gives the charge of a gain unit
+# second gain code of the core deck where the trim's first estimate stays near code 8
 OTHER_GAIN = 4
 CORE_CURRENTS = (*FIT_CURRENTS, 500e-9)
 # first guess of the swing through which a gain unit is charged
@@ -233,16 +233,32 @@ def core_figures(time, spike, conveyor, pump, levels, vdd, periods=CORE_PERIODS)
     return result
 
 
-def core_blocks(part):
-    """The core at pump code 4, at the three fit currents at gain code 8 and at 500 nA at the other
-    gain code, in one stepped transient."""
-    lengths = [settle(index) + (CORE_PERIODS + 1.5) * nominal_period(current)
-               for index, current in enumerate(CORE_CURRENTS)]
-    levels = Levels.plan(list(CORE_CURRENTS), lengths)
+def core_blocks(part, gain, currents):
+    """The core at pump code 4 and one gain code, at each current in one stepped transient."""
+    lengths = [settle(index) + (CORE_PERIODS + 1.5) * nominal_period(current) for index, current in enumerate(currents)]
+    levels = Levels.plan(list(currents), lengths)
     folder = part.new_folder()
-    run_ngspice(folder, part.deck("core_blocks", Setting(), {**levels.params(), "other": OTHER_GAIN}), "core_blocks")
+    run_ngspice(folder, part.deck("core_blocks", Setting(gain=gain), {**levels.params(), "other": gain}), "core_blocks")
     time, (spike, _, conveyor, pump) = read_waveforms(folder / "core_blocks.txt")
     return core_figures(time, spike, conveyor, pump, levels, part.vdd)
+
+
+def other_gain(core):
+    """Gain code of the core deck's second run: the trim's first estimate from the periods at gain
+    code 8, or OTHER_GAIN where that is within a code of 8."""
+    fit = fit_trim(list(FIT_CURRENTS), core["periods"])
+    estimate = nearest_gain(fit.charge, fit.offset)
+    return estimate if abs(estimate - GAIN_NOMINAL) > 1 else OTHER_GAIN
+
+
+def core_runs(part):
+    """The core at gain code 8 at the three fit currents, then at the second gain code at 125 and
+    500 nA, whose first level holds the start-up. The 500 nA level gives the charge of the gain units."""
+    core = core_blocks(part, GAIN_NOMINAL, FIT_CURRENTS)
+    other = other_gain(core)
+    second = core_blocks(part, other, [125e-9, 500e-9])
+    merged = {name: core[name] + second[name][1:] for name in core}
+    return merged, other, second["periods"][0]
 
 
 @dataclass
@@ -320,9 +336,9 @@ def full_scale_input(inputs, codes, result):
 def bench(part):
     # block characterisation
     units = gain_units(part)
-    core = core_blocks(part)
+    core, other, start_period = core_runs(part)
     pump = pump_block(part)
-    blocks = from_figures(units, core, pump)
+    blocks = from_figures(units, core, pump, other)
     parameters = part.folder.resolve() / "model_parameters.txt"
     blocks.write(parameters)
 
@@ -369,7 +385,9 @@ def bench(part):
     report("threshold_fc", blocks.threshold[codes.gain] * 1e15)
     report("threshold_code8_fc", blocks.threshold[GAIN_NOMINAL] * 1e15)
     report("membrane_ff", blocks.capacitance * 1e15)
-    report(f"threshold_code{OTHER_GAIN}_fc", blocks.threshold[OTHER_GAIN] * 1e15)
+    report("other_gain_code", other)
+    report("threshold_other_fc", blocks.threshold[other] * 1e15)
+    report("period_ns_125n_other", start_period * 1e9)
     report("swing_mv", blocks.swing * 1e3)
     report("membrane_share", blocks.share)
     for index, label in enumerate(("125n", "500n", "875n")):
