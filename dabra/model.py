@@ -24,11 +24,12 @@ WINDOW_LAG = 2 * CLOCK
 # 16 windows for each 3.9 nA of input
 RAMP_WINDOWS = 4096
 
-# the core deck measures two periods at each level, so that its four levels cost about 30 pulses
+# the core deck measures two periods at each level, so that its two runs cost about 35 pulses
 CORE_PERIODS = 2
 # second gain code of the core deck where the trim's first estimate stays near code 8
 OTHER_GAIN = 4
-CORE_CURRENTS = (*FIT_CURRENTS, 500e-9)
+# input of the second gain code's measured level
+SWING_CURRENT = 500e-9
 # first guess of the swing through which a gain unit is charged
 SWING_GUESS = 0.4
 
@@ -157,7 +158,7 @@ def from_figures(units, core, pump, other=OTHER_GAIN, iterations=8):
     lost = list(periods - charge / membrane_currents)
 
     step = units[other] - units[GAIN_NOMINAL]
-    current = share * CORE_CURRENTS[3]
+    current = share * SWING_CURRENT
     swing = SWING_GUESS
     for _ in range(iterations):
         slopes = list(membrane_currents * swing / charge)
@@ -256,7 +257,7 @@ def core_runs(part):
     500 nA, whose first level holds the start-up. The 500 nA level gives the charge of the gain units."""
     core = core_blocks(part, GAIN_NOMINAL, FIT_CURRENTS)
     other = other_gain(core)
-    second = core_blocks(part, other, [125e-9, 500e-9])
+    second = core_blocks(part, other, [FIT_CURRENTS[0], SWING_CURRENT])
     merged = {name: core[name] + second[name][1:] for name in core}
     return merged, other, second["periods"][0]
 
