@@ -1,10 +1,6 @@
 dabra core blocks with the membrane currents of conveyor and pump metered, for the model's block figures
 .param iin1=125n iin2=500n iin3=875n iin4=875n end1=8u end2=11u end3=14u tstop=14u
 .param iref=100n trim=4 gain=8 ripple=0
-* the last level runs at a second gain code, set during the edge before it
-.param other=4
-.param g0={gain-2*floor(gain/2)} g1={floor(gain/2)-2*floor(gain/4)} g2={floor(gain/4)-2*floor(gain/8)} g3={floor(gain/8)}
-.param o0={other-2*floor(other/2)} o1={floor(other/2)-2*floor(other/4)} o2={floor(other/4)-2*floor(other/8)} o3={floor(other/8)}
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 rshunt=1e12
 .include benches/common/supply.spice
 
@@ -25,10 +21,10 @@ vtrim2 trim2s 0 {vdd*floor(trim/4)}
 rtrim0 trim0s trim0 1k
 rtrim1 trim1s trim1 1k
 rtrim2 trim2s trim2 1k
-vgain0 gain0s 0 pwl(0 {vdd*g0} {end3} {vdd*g0} {end3+10n} {vdd*o0})
-vgain1 gain1s 0 pwl(0 {vdd*g1} {end3} {vdd*g1} {end3+10n} {vdd*o1})
-vgain2 gain2s 0 pwl(0 {vdd*g2} {end3} {vdd*g2} {end3+10n} {vdd*o2})
-vgain3 gain3s 0 pwl(0 {vdd*g3} {end3} {vdd*g3} {end3+10n} {vdd*o3})
+vgain0 gain0s 0 {vdd*(gain-2*floor(gain/2))}
+vgain1 gain1s 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
+vgain2 gain2s 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
+vgain3 gain3s 0 {vdd*floor(gain/8)}
 rgain0 gain0s gain0 1k
 rgain1 gain1s gain1 1k
 rgain2 gain2s gain2 1k

@@ -239,7 +239,7 @@ def core_blocks(part, gain, currents):
     lengths = [settle(index) + (CORE_PERIODS + 1.5) * nominal_period(current) for index, current in enumerate(currents)]
     levels = Levels.plan(list(currents), lengths)
     folder = part.new_folder()
-    run_ngspice(folder, part.deck("core_blocks", Setting(gain=gain), {**levels.params(), "other": gain}), "core_blocks")
+    run_ngspice(folder, part.deck("core_blocks", Setting(gain=gain), levels.params()), "core_blocks")
     time, (spike, _, conveyor, pump) = read_waveforms(folder / "core_blocks.txt")
     return core_figures(time, spike, conveyor, pump, levels, part.vdd)
 
