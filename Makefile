@@ -57,9 +57,8 @@ noise: layout
 # the model's run folders, one per corner, and the reference run: make plots RAMPS="tt=DIR slow=DIR fast=DIR"
 RAMPS ?=
 WAVEFORMS ?= build/runs/reference
-plots:
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check "matplotlib>=3.6"
-	python3 -m pytest -q tests/check_plots.py
+plots: setup
+	python3 -m pytest -q tests/test_plots.py
 	python3 tools/plots.py $(addprefix --ramp=,$(RAMPS)) --waveforms $(WAVEFORMS) --out doc
 
 CROSSED := neuron pump membrane pdnode stability

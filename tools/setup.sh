@@ -6,7 +6,7 @@ if ! command -v make >/dev/null || ! command -v patch >/dev/null; then
     apt-get update -qq
     apt-get install -y -qq make patch
 fi
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check "numpy>=1.24" "pytest>=7"
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check "numpy>=1.24" "pytest>=7" "matplotlib>=3.6"
 
 for tool in ngspice iverilog yosys klayout openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
