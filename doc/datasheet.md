@@ -89,6 +89,33 @@ The 1 uA code after trim lies between 220 and 236, so that the rise of the gain 
 | Gain code g | gain3..gain0 | 8 | g of the fifteen gain units join the seven fixed units of the membrane, so a higher code gives more charge per pulse and a lower output code |
 | Pump code n | trim2..trim0 | 4 | 5 + 2n of the copies' fingers are steered onto mem for T_p, and a higher code restores more charge per pulse |
 
+## Results at each corner
+
+The figures below are from the clean-clone CI run of commit 0fc663e (`bash .ci/run`, signoff's spec/table.md of signoff/dabra.toml). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). The source column says what was simulated. Extracted means the core with nc_membrane, nc_neuron, nc_reset and nc_pump extracted from their drawn layouts and nc_bias and nc_conveyor as schematics with estimated route loads. Model means the real-number model, whose parameters the model bench takes at each corner from its own block decks on that extracted core.
+
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Latched code at 500 nA | 96 to 160 at tt, 40 to 230 | 114 | 113 | 114 | extracted, with dabra_ctrl |
+| Midpoint error (LSB) | 1 at tt, 1.5 | 0.054 | 0.002 | 0.006 | extracted |
+| Midpoint error, ten mismatch samples (LSB) | 1.5 | 0.03 to 1.38 | | | extracted |
+| Code at 1 uA after trim | 220 to 236 | 227.6 | 225.4 | 227.5 | extracted |
+| Full scale, input at which the trimmed model reaches 255 (uA) | | 1.114 | 1.099 | 1.117 | model |
+| Gain code, pump code | | 5, 3 | 2, 4 | 11, 4 | extracted |
+| Code shift from 1.08 to 1.32 V (LSB) | 1 | 1.20 | | | extracted |
+| Code shift under 50 mV of 10 MHz ripple (LSB) | 1 | 0.59 | 0.46 | 0.94 | extracted |
+| Photodiode node movement, 10 nA to 1 uA (mV) | 10 | 4.15 | 2.80 | 6.58 | extracted |
+| Conveyor loop phase margin (deg) | 45 | 53.6 | 50.0 | 50.9 | extracted |
+| Start-up settling (us) | 10 | 6.58 | 6.04 | 7.24 | extracted |
+| Analog power at 1 uA (uW) | 6 | 7.12 | | | extracted |
+| Spike high time into sg13g2_buf_4 (ns) | 2 | 3.79 | 5.89 | 2.61 | extracted |
+| INL after trim (LSB) | 0.5 at slow and fast | 0.52 | 0.49 | 0.34 | model |
+| DNL after trim (LSB) | 0.25 (stretch) | 0.12 | 0.10 | 0.06 | model |
+| INL at the nominal codes (LSB) | 0.5 (stretch) | 0.81 | 0.92 | 3.86 | model |
+| Gain error before trim (%) | reported | -22.6 | -39.0 | 1.7 | model |
+| Model code minus transistor code at 500 nA (LSB) | 1 | 0.13 | 0.85 | 0.01 | model and extracted |
+
+Two figures miss their limits. The supply shift is 1.20 LSB, because the bias lines still follow vdda through the output conductance of the vbp line's NMOS in nc_bias. The analog power is 7.12 uW, most of it the charge that the neuron and reset switch at each pulse. Both are listed as open in signoff/pending. The gain error is taken at the nominal codes against 255 codes at 1 uA, and the trim removes it. Untrimmed at fast the model reads 255 below 1 uA, which its INL counts as an error.
+
 ## Changes from the published cell
 
 The cell of the neuromimetic ADC thesis (section 3.2, Neuron cell) fires when the membrane reaches the switching point of the input inverter of its buffer, set near VDD / 2 (section 3.2.2, Buffer circuit). Its charge per pulse is therefore the membrane capacitance times VDD / 2, and the code at a given input moves inversely with the supply. Over 1.08 to 1.32 V that is 10% either way, about 11 codes at 500 nA, against the 1 LSB allowed. Beside the counter and the chip's radio logic, whose switching moves the supply, that is not acceptable.
@@ -126,6 +153,24 @@ The code falls by about 0.25 LSB for each percent that the reference rises, so a
 ![Trimmed core at 500 nA](waveforms.png)
 
 The plot shows the membrane, spike, rst and the pump's steering gate of the same trimmed part at 500 nA over 1.2 us after settling, from the reference run of commit 032cf32 at typical. It was drawn by tools/plots.py. mem falls from vdda at the input rate, and after each reset it falls faster for T_p while the pump's copies are on it. The seven pulses of the plot give a code of 113.93.
+
+## Transfer curve and linearity
+
+![Latched code against input on the trimmed model](code_input.png)
+
+![INL and DNL on the trimmed model at slow and fast](linearity.png)
+
+The curves are the latched codes of dabra_ctrl driven by the trimmed model over a 0 to 1 uA ramp of 4096 windows, 16 windows a code, in the model bench of the clean-clone CI run of commit 0fc663e. They were drawn by tools/plots.py from that run's model folders. INL is taken against the endpoint line through the first and last code transitions, as in the static parameters of the neuromimetic ADC thesis (section 1.3.1).
+
+The model agrees with the extracted core within 0.13, 0.85 and 0.01 LSB at 500 nA at tt, slow and fast. At 125 and 875 nA it agrees within 0.41 LSB at tt and fast, while at slow it reads 4.3 LSB below the transistors at 875 nA. At slow the model also chose pump code 6 where the transistors' own search chose 4, so the model's slow INL is that of a part trimmed by the model.
+
+## Conversion control timing
+
+dabra_ctrl was taken through the kit's stock OpenROAD flow on a 180 um square die with a 140 um core, with spike timed as a 4 ns clock with a 2 ns high time and clk as a 1000 ns clock. The Gray bus into the first synchroniser stage is held to 4 ns without clock latency. Timed on the routed block with one Liberty file at a time and a 5% derate, the worst slack is 0.380 ns at slow (1.08 V, 125 C) and 0.131 ns at fast (1.32 V, -40 C), both on hold paths, with 1.112 and 2.768 ns of setup slack, and detailed routing left no violation. These figures are from the flow bench of the clean-clone CI run of commit 0fc663e.
+
+![Routed dabra_ctrl](dabra_ctrl.png)
+
+The logic testbenches of the same run checked 53 windows driven by the model and by directed pulse trains, from 0 to 3000 pulses a window, across the counter's wrap at 8192 and with spike edges on clk edges, and 11 releases of rst_n while pulses arrive, with no failed check and no unknown output.
 
 ## Over-range and temperature
 
