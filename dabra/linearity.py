@@ -86,7 +86,7 @@ def gain_error(result, full_scale=FULL_SCALE, top=TOP_CODE):
 
 
 def read_ramp(path):
-    """Window starts, mean inputs and latched codes of a ramp file."""
+    """Window starts (s), mean inputs (A) and latched codes of a ramp file."""
     rows = []
     with open(path) as stream:
         for number, line in enumerate(stream, start=1):
@@ -96,10 +96,17 @@ def read_ramp(path):
             if len(words) != 3:
                 raise ValueError(f"{path}:{number}: {len(words)} fields, expected start, input and code")
             try:
-                rows.append([float(word) for word in words])
+                start, current, code = (float(word) for word in words)
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+            if not all(np.isfinite([start, current, code])):
+                raise ValueError(f"{path}:{number}: holds a value that is not finite")
+            if code != int(code) or not 0 <= code <= TOP_CODE:
+                raise ValueError(f"{path}:{number}: code {code:g} is not a whole number from 0 to {TOP_CODE}")
+            rows.append((start, current, code))
     if not rows:
         raise ValueError(f"{path}: no windows")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1], data[:, 2]
+    starts, currents, codes = (np.array(column) for column in zip(*rows))
+    if np.any(np.diff(starts) <= 0):
+        raise ValueError(f"{path}: window starts do not rise")
+    return starts, currents, codes.astype(int)

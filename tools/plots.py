@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dabra.linearity import read_ramp as linearity_ramp  # noqa: E402
 from dabra.pulses import read_waveforms  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -35,29 +36,10 @@ def find_one(folder, name, corner=None):
 
 def read_ramp(path):
     """Window start (s), mean input (A) and latched code of each window of a model ramp."""
-    path = Path(path)
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3:
-            raise ValueError(f"{path}:{number}: {len(words)} columns, expected start, input and code")
-        try:
-            start, current, code = (float(word) for word in words)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if not all(np.isfinite([start, current, code])):
-            raise ValueError(f"{path}:{number}: holds a value that is not finite")
-        if code != int(code) or not 0 <= code <= 255:
-            raise ValueError(f"{path}:{number}: code {code:g} is not a whole number from 0 to 255")
-        rows.append((start, current, code))
-    if len(rows) < 10:
-        raise ValueError(f"{path}: {len(rows)} windows, 10 or more needed")
-    starts, currents, codes = (np.array(column) for column in zip(*rows))
-    if np.any(np.diff(starts) <= 0):
-        raise ValueError(f"{path}: window starts do not rise")
-    return starts, currents, codes.astype(int)
+    starts, currents, codes = linearity_ramp(path)
+    if len(starts) < 10:
+        raise ValueError(f"{path}: {len(starts)} windows, 10 or more needed")
+    return starts, currents, codes
 
 
 def plot_codes(ramps, out):
