@@ -2,10 +2,11 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from dabra.converter import report_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = "ihp-sg13g2"
@@ -108,8 +109,7 @@ def main(argv=None):
     except (FlowError, OSError) as failure:
         print(f"flow: {failure}", file=sys.stderr)
         status = 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    report_cpu()
     return status
 
 

@@ -1,10 +1,11 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from dabra.converter import report_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -73,8 +74,7 @@ def main(argv=None):
     except (BenchError, OSError) as failure:
         print(f"logic: {failure}", file=sys.stderr)
         status = 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    report_cpu()
     return status
 
 
