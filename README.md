@@ -57,7 +57,7 @@ The flow bench takes dabra_ctrl through the kit's stock OpenROAD flow (flow/conf
 
 ## Results
 
-The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 0fc663e, on 8 cores, whose circuits and benches are those of this commit. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The model's figures are from the real-number model, whose parameters the model bench took from its own block decks on those cells at each corner. The run ended SIGNOFF OPEN for dabra.toml, with every row that it missed listed in signoff/pending and the three planted faults of dabra.toml caught, and SIGNOFF PASS for nc_membrane, nc_neuron, nc_reset and nc_pump, the last with its planted layout fault caught. The whole table of that run is signoff's spec/table.md.
+The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 0fc663e, on 8 cores, whose circuits and decks are those of this commit. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The model's figures are from the real-number model, whose parameters the model bench took from its own block decks on those cells at each corner. The run ended SIGNOFF OPEN for dabra.toml, with every row that it missed listed in signoff/pending and the three planted faults of dabra.toml caught, and SIGNOFF PASS for nc_membrane, nc_neuron, nc_reset and nc_pump, the last with its planted layout fault caught. The whole table of that run is signoff's spec/table.md.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
