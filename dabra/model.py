@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from dabra.converter import (EDGE, FIGURE, FIT_CURRENTS, FIT_PERIODS, ROOT, Levels, Part, Setting, SimulationError,
-                             bench_deck, nearest_gain, nominal_period, report, report_cpu, run_ngspice, search, settle,
+                             average_between, bench_deck, nearest_gain, nominal_period, report, report_cpu, run_ngspice, search, settle,
                              settled_periods, steady_codes)
 from dabra.linearity import TOP_CODE, gain_error, linearity
-from dabra.pulses import read_waveforms
+from dabra.pulses import pulse_times, read_waveforms
 from dabra.trimfit import FULL_SCALE, GAIN_CODES, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW, fit_trim
 
 SOURCES = ("rtl/dabra_model.sv", "rtl/dabra_ctrl.sv", "rtl/dabra_model_run.sv")
@@ -203,34 +203,20 @@ def pump_block(part):
     return parse_figures(output, ["tp_ns", "charge_const_fc", *(f"tau_ns_code{code}" for code in PUMP_CODES)])
 
 
-def crossings(time, value, level):
-    """Rising crossings of level, interpolated."""
-    above = value >= level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def charge_between(time, current, start, stop):
-    """Integral of a sampled current from start to stop, by the trapezoid rule."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(points, time, current), points))
-
-
 def core_figures(time, spike, conveyor, pump, levels, vdd, periods=CORE_PERIODS):
     """Settled periods, membrane shares and pump charges per period at each level.
 
     The share is the conveyor's charge into mem over the measured periods against the input's, and
     the pump charge is the pump's charge from mem over the same periods, per period.
     """
-    spikes = crossings(time, spike, vdd / 2)
+    spikes = pulse_times(time, spike, vdd / 2)
     result = {"periods": settled_periods(spikes, levels, periods), "shares": [], "pump_charges": []}
     for index, (current, start, end) in enumerate(zip(levels.currents, levels.starts, levels.ends)):
         inside = spikes[(spikes > start + settle(index)) & (spikes <= end - EDGE)][-(periods + 1):]
-        moved = charge_between(time, conveyor, inside[0], inside[-1])
-        result["shares"].append(moved / (current * (inside[-1] - inside[0])))
-        result["pump_charges"].append(charge_between(time, pump, inside[0], inside[-1]) / periods)
+        span = inside[-1] - inside[0]
+        moved = average_between(time, conveyor, inside[0], inside[-1]) * span
+        result["shares"].append(moved / (current * span))
+        result["pump_charges"].append(average_between(time, pump, inside[0], inside[-1]) * span / periods)
     return result
 
 
