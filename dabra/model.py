@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from dabra.converter import (EDGE, FIGURE, FIT_CURRENTS, FIT_PERIODS, ROOT, Levels, Part, Setting, SimulationError,
-                             average_between, bench_deck, nearest_gain, nominal_period, report, report_cpu, run_ngspice, search, settle,
-                             settled_periods, steady_codes)
+                             average_between, bench_deck, nearest_gain, nominal_period, report, report_cpu, run_ngspice,
+                             search, settle, settled_periods, steady_codes)
 from dabra.linearity import TOP_CODE, gain_error, linearity
 from dabra.pulses import pulse_times, read_waveforms
 from dabra.trimfit import FULL_SCALE, GAIN_CODES, GAIN_NOMINAL, PUMP_CODES, PUMP_NOMINAL, WINDOW, fit_trim
