@@ -1,6 +1,6 @@
 # DABRA
 
-DABRA is an 8-bit current-input converter for the photodiode channels of a wearable near-infrared spectroscopy chip, on IHP SG13G2. It converts 0 to 1 uA at 50 kS/s from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). It is an integrate-and-fire converter: the photocurrent discharges a membrane capacitor from vdda, a neuron cell fires a pulse each time the membrane has fallen by a threshold taken from the bias, a reset switch restores the membrane, and a counter tallies the pulses over each 20 us window. A 4-bit gain code sets the membrane once per part, so that 1 uA reads between 220 and 236 and the range stays below code 255 from 0 to 70 C.
+DABRA is an 8-bit current-input converter for the photodiode channels of a wearable near-infrared spectroscopy chip, on IHP SG13G2. It converts 0 to 1 uA at 50 kS/s from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). It is an integrate-and-fire converter: the photocurrent discharges a membrane capacitor from vdda, a neuron cell fires a pulse each time the membrane has fallen by a threshold taken from the bias, a reset switch restores the membrane, and a counter tallies the pulses over each 20 us window. A 4-bit gain code sets the membrane once per part. The trim search aims the 1 uA code at 228, the middle of a 220 to 236 window that keeps the range below code 255 from 0 to 70 C, and a part can end outside that window because the codes are revised only once.
 
 Its point is dead-time compensation. While the reset holds the membrane, the input charge of that time is lost. After each pulse a trimmed set of copies of the conveyor's common-gate device is steered onto the membrane for a fixed interval, so the restored charge scales with the input and the pulse rate stays proportional to it.
 
@@ -41,7 +41,7 @@ The pump code n (trim2..trim0) steers 5 + 2n of the 69 fingers that share vg and
 
 ## Trim
 
-A part is trimmed once, and every figure of that part is taken at its codes. One stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA and fits I T = Q + I t_res + I_os T, so that an offset current is not read as lost time. The gain code is the one whose 1 uA code, found from Q and the drawn membrane units, comes nearest 228, the middle of the 220 to 236 window. The pump code is the one nearest a zero residual t_res, found from the steps of tau_p (T_p over the 50 common-gate fingers, with T_p measured on the pump's steering gate in the same transient). A second stepped transient at the chosen codes confirms both and adds a level at 1 uA. Where it misses, the codes are revised once and a third transient confirms them: the gain code from the charge of the two fits, and the pump code where the residual is beyond half a step and beyond 1 ns. Where no code qualifies, the nearest is taken and the full_scale or trim_code row fails. A part whose input is steady gives a periodic pulse train once settled, so its code (pulses in a 20 us window plus the fraction of the last interval) is 20 us over the settled period. The midpoint and supply benches take their codes that way, and the ripple and convert benches count whole 20 us windows.
+A part is trimmed once, and every figure of that part is taken at its codes. Each corner's figures are for a part trimmed at that corner's own supply and temperature, with its codes held there, and the supply bench then runs the tt part so trimmed at 1.08 and 1.32 V. A slow or fast part trimmed at 27 C and 1.2 V instead, with its codes held, fails the INL limit at the slow corner and the ripple limit at the fast corner. One stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA and fits I T = Q + I t_res + I_os T, so that an offset current is not read as lost time. The gain code is the one whose 1 uA code, found from Q and the drawn membrane units, comes nearest 228, the middle of the 220 to 236 window. The pump code is the one nearest a zero residual t_res, found from the steps of tau_p (T_p over the 50 common-gate fingers, with T_p measured on the pump's steering gate in the same transient). A second stepped transient at the chosen codes confirms both and adds a level at 1 uA. Where it misses, the codes are revised once and a third transient confirms them: the gain code from the charge of the two fits, and the pump code where the residual is beyond half a step and beyond 1 ns. Where no code qualifies, the nearest is taken and the full_scale or trim_code row fails. A part whose input is steady gives a periodic pulse train once settled, so its code (pulses in a 20 us window plus the fraction of the last interval) is 20 us over the settled period. The midpoint and supply benches take their codes that way, and the ripple and convert benches count whole 20 us windows.
 
 The midpoint, supply, ripple and convert benches of one part run side by side in a sign-off run, and each needs the same trim. The first one to start searches, and the others wait for its record in build/trim, which is keyed by a digest of the part's models, sample, netlist, decks and code. A failed search is recorded too, so no bench repeats it. The model and reference benches take no part in that record: each runs the search in its own run folder (the model bench on the model, the reference bench on the transistor core).
 
@@ -57,7 +57,7 @@ The flow bench takes dabra_ctrl through the kit's stock OpenROAD flow (flow/conf
 
 ## Results
 
-The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 0fc663e, on 8 cores, whose circuits and decks are those of this commit. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The model's figures are from the real-number model, whose parameters the model bench took from its own block decks on those cells at each corner. The run ended SIGNOFF OPEN for dabra.toml, with every row that it missed listed in signoff/pending and the three planted faults of dabra.toml caught, and SIGNOFF PASS for nc_membrane, nc_neuron, nc_reset and nc_pump, the last with its planted layout fault caught. The whole table of that run is signoff's spec/table.md.
+The figures below are from the clean-clone CI run (`bash .ci/run`) of commit 0fc663e, on 8 cores, whose circuits and decks are those of this commit. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives), and each corner's part is trimmed at that corner's own supply and temperature. nc_membrane, nc_neuron, nc_reset and nc_pump are their drawn layouts, extracted with wiring capacitance, and nc_bias and nc_conveyor are schematics with estimated loads on the routes between the cells. The model's figures are from the real-number model, whose parameters the model bench took from its own block decks on those cells at each corner. The run ended SIGNOFF OPEN for dabra.toml, with every row that it missed listed in signoff/pending and the three planted faults of dabra.toml caught, and SIGNOFF PASS for nc_membrane, nc_neuron, nc_reset and nc_pump, the last with its planted layout fault caught. The whole table of that run is signoff's spec/table.md.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|

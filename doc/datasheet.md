@@ -73,7 +73,7 @@ A steady input gives a periodic pulse train. The code is the number of pulses in
 
 ## Trim
 
-A part is trimmed once, and both codes are then held for every figure of that part. The gain code is chosen first and the pump code second, each from the same fit of the pulse period.
+A part is trimmed once, and both codes are then held for every figure of that part. Each corner's figures are for a part trimmed at that corner's own supply and temperature, with its codes held there, and the supply shift is that of the tt part so trimmed, run at 1.08 and 1.32 V. A slow or fast part trimmed at 27 C and 1.2 V instead, with its codes held, fails the INL limit at the slow corner and the ripple limit at the fast corner. The gain code is chosen first and the pump code second, each from the same fit of the pulse period.
 
 1. A stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA, and the pump interval T_p on the pump's steering gate.
 2. The periods are fitted to I T = Q + I t_res + I_os T, with Q the charge per pulse, t_res the residual lost time and I_os an offset current, so that an offset (switch leakage at 70 C) is not read as lost time.
@@ -82,7 +82,7 @@ A part is trimmed once, and both codes are then held for every figure of that pa
 5. A second stepped transient at the chosen codes confirms both and adds a level at 1 uA.
 6. Where it misses, the codes are revised once and a third transient confirms them. The gain code is revised from the charge of the two fits, and the pump code where the residual is beyond half a step and beyond 1 ns.
 
-The 1 uA code after trim lies between 220 and 236, so that the rise of the gain from 27 to 70 C cannot take full scale past 255. Where no code qualifies, the nearest is taken, and the full-scale or pump-code figure shows the miss.
+The search aims the 1 uA code after trim at 228, the middle of a 220 to 236 window, so that the rise of the gain from 27 to 70 C cannot take full scale past 255. A part can end outside the window, because the codes are revised only once. Where no code qualifies, the nearest is taken, and the full-scale or pump-code figure shows the miss.
 
 | Code | Pins | Nominal | Effect |
 |---|---|---|---|
@@ -91,7 +91,7 @@ The 1 uA code after trim lies between 220 and 236, so that the rise of the gain 
 
 ## Results at each corner
 
-The figures below are from the clean-clone CI run of commit 0fc663e (`bash .ci/run`, signoff's spec/table.md of signoff/dabra.toml). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). The source column says what was simulated. Extracted means the core with nc_membrane, nc_neuron, nc_reset and nc_pump extracted from their drawn layouts and nc_bias and nc_conveyor as schematics with estimated route loads. Model means the real-number model, whose parameters the model bench takes at each corner from its own block decks on that extracted core.
+The figures below are from the clean-clone CI run of commit 0fc663e (`bash .ci/run`, signoff's spec/table.md of signoff/dabra.toml). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives), and each corner's part is trimmed at that corner's own supply and temperature. The source column says what was simulated. Extracted means the core with nc_membrane, nc_neuron, nc_reset and nc_pump extracted from their drawn layouts and nc_bias and nc_conveyor as schematics with estimated route loads. Model means the real-number model, whose parameters the model bench takes at each corner from its own block decks on that extracted core.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
