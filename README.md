@@ -41,7 +41,7 @@ The pump code n (trim2..trim0) steers 5 + 2n of the 69 fingers that share vg and
 
 ## Trim
 
-A part is trimmed once, and every figure of that part is taken at its codes. Each corner's figures are for a part trimmed at that corner's own supply and temperature, with its codes held there, and the supply bench then runs the tt part so trimmed at 1.08 and 1.32 V. A slow or fast part trimmed at 27 C and 1.2 V instead, with its codes held, fails the INL limit at the slow corner and the ripple limit at the fast corner. One stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA and fits I T = Q + I t_res + I_os T, so that an offset current is not read as lost time. The gain code is the one whose 1 uA code, found from Q and the drawn membrane units, comes nearest 228, the middle of the 220 to 236 window. The pump code is the one nearest a zero residual t_res, found from the steps of tau_p (T_p over the 50 common-gate fingers, with T_p measured on the pump's steering gate in the same transient). A second stepped transient at the chosen codes confirms both and adds a level at 1 uA. Where it misses, the codes are revised once and a third transient confirms them: the gain code from the charge of the two fits, and the pump code where the residual is beyond half a step and beyond 1 ns. Where no code qualifies, the nearest is taken and the full_scale or trim_code row fails. A part whose input is steady gives a periodic pulse train once settled, so its code (pulses in a 20 us window plus the fraction of the last interval) is 20 us over the settled period. The midpoint and supply benches take their codes that way, and the ripple and convert benches count whole 20 us windows.
+A part is trimmed once, and every figure of that part is taken at its codes. The figures of the convert, midpoint, supply, ripple and power benches, and the model bench's figures after trim, are for a part trimmed at that corner's own supply and temperature, with its codes held there, and the supply bench then runs the tt part so trimmed at 1.08 and 1.32 V. The start-up, photodiode node and loop benches run the core at the nominal codes, and the neuron and pump benches run their blocks without a trim search. A slow or fast part trimmed at 27 C and 1.2 V instead, with its codes held, fails the INL limit at the slow corner and the ripple limit at the fast corner. One stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA and fits I T = Q + I t_res + I_os T, so that an offset current is not read as lost time. The gain code is the one whose 1 uA code, found from Q and the drawn membrane units, comes nearest 228, the middle of the 220 to 236 window. The pump code is the one nearest a zero residual t_res, found from the steps of tau_p (T_p over the 50 common-gate fingers, with T_p measured on the pump's steering gate in the same transient). A second stepped transient at the chosen codes confirms both and adds a level at 1 uA. Where it misses, the codes are revised once and a third transient confirms them: the gain code from the charge of the two fits, and the pump code where the residual is beyond half a step and beyond 1 ns. Where no code qualifies, the nearest is taken and the full_scale or trim_code row fails. A part whose input is steady gives a periodic pulse train once settled, so its code (pulses in a 20 us window plus the fraction of the last interval) is 20 us over the settled period. The midpoint and supply benches take their codes that way, and the ripple and convert benches count whole 20 us windows.
 
 The midpoint, supply, ripple and convert benches of one part run side by side in a sign-off run, and each needs the same trim. The first one to start searches, and the others wait for its record in build/trim, which is keyed by a digest of the part's models, sample, netlist, decks and code. A failed search is recorded too, so no bench repeats it. The model and reference benches take no part in that record: each runs the search in its own run folder (the model bench on the model, the reference bench on the transistor core).
 

@@ -73,7 +73,7 @@ A steady input gives a periodic pulse train. The code is the number of pulses in
 
 ## Trim
 
-A part is trimmed once, and both codes are then held for every figure of that part. Each corner's figures are for a part trimmed at that corner's own supply and temperature, with its codes held there, and the supply shift is that of the tt part so trimmed, run at 1.08 and 1.32 V. A slow or fast part trimmed at 27 C and 1.2 V instead, with its codes held, fails the INL limit at the slow corner and the ripple limit at the fast corner. The gain code is chosen first and the pump code second, each from the same fit of the pulse period.
+A part is trimmed once, and both codes are then held for every figure of that part. At each corner the latched code, the midpoint error, the code at 1 uA, the codes, the ripple shift, the power, the spike high time and the model's figures after trim are for a part trimmed at that corner's own supply and temperature, with its codes held there, and the supply shift is that of the tt part so trimmed, run at 1.08 and 1.32 V. Start-up, the photodiode node and the loop's phase margin are taken on the core at the nominal codes. A slow or fast part trimmed at 27 C and 1.2 V instead, with its codes held, fails the INL limit at the slow corner and the ripple limit at the fast corner. The gain code is chosen first and the pump code second, each from the same fit of the pulse period.
 
 1. A stepped transient at the nominal codes (gain 8, pump 4) takes the settled pulse periods at 125, 500 and 875 nA, and the pump interval T_p on the pump's steering gate.
 2. The periods are fitted to I T = Q + I t_res + I_os T, with Q the charge per pulse, t_res the residual lost time and I_os an offset current, so that an offset (switch leakage at 70 C) is not read as lost time.
